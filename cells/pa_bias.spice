@@ -1,0 +1,3 @@
+* placeholder
+.subckt pa_bias vbn vbp vbd vdd vss
+.ends

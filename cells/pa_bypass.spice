@@ -1,0 +1,3 @@
+* placeholder
+.subckt pa_bypass vdd_pa vss_pa
+.ends
