@@ -6,12 +6,10 @@ lwire pad mid 1n
 rwire mid board 0.5
 .ends
 
-* bench knobs, set by each deck before this file
-* rf_port = 1 swaps the source and load for .sp ports
+* bench knobs: a deck sets its own values after including this file
 * ramp > 0 starts every supply from 0 V with that rise time
 * enN_from, enN_to and t_en give each enable's step
 .param fin = 2.4g
-.param rf_port = 0
 .param ramp = 0
 .param t_en = 1
 .param en1_from = 1 en1_to = 1 en2_from = 1 en2_to = 1
@@ -45,31 +43,25 @@ xw_rf_gnd rf_gnd 0 bondwire
 * output pad into the load
 xw_rf_out rf_out rf_load bondwire
 
-* enables, 1.8 V CMOS through 1 kohm with 100 ps edges
-ven1 en1_drive 0 pwl(0 {en1_from*vdd} {t_en} {en1_from*vdd} {t_en+100p} {en1_to*vdd})
-ven2 en2_drive 0 pwl(0 {en2_from*vdd} {t_en} {en2_from*vdd} {t_en+100p} {en2_to*vdd})
-ven3 en3_drive 0 pwl(0 {en3_from*vdd} {t_en} {en3_from*vdd} {t_en+100p} {en3_to*vdd})
-ven4 en4_drive 0 pwl(0 {en4_from*vdd} {t_en} {en4_from*vdd} {t_en+100p} {en4_to*vdd})
+* enables, CMOS at the supply through 1 kohm with 100 ps edges, ramped with the supplies
+ven1 en1_drive 0 pwl(0 {en1_from*supply_v0} {supply_rise} {en1_from*vdd} {t_en} {en1_from*vdd} {t_en+100p} {en1_to*vdd})
+ven2 en2_drive 0 pwl(0 {en2_from*supply_v0} {supply_rise} {en2_from*vdd} {t_en} {en2_from*vdd} {t_en+100p} {en2_to*vdd})
+ven3 en3_drive 0 pwl(0 {en3_from*supply_v0} {supply_rise} {en3_from*vdd} {t_en} {en3_from*vdd} {t_en+100p} {en3_to*vdd})
+ven4 en4_drive 0 pwl(0 {en4_from*supply_v0} {supply_rise} {en4_from*vdd} {t_en} {en4_from*vdd} {t_en+100p} {en4_to*vdd})
 ren1 en1_drive en1 1k
 ren2 en2_drive en2 1k
 ren3 en3_drive en3 1k
 ren4 en4_drive en4 1k
 
-* source and load
-* rf_env is the differential EMF amplitude in volts, driven by the deck;
-* available power is rf_env^2 / (8 * 100 ohm)
-.if (rf_port == 1)
-vport1 rf_inp rf_inn dc 0 ac 1 portnum 1 z0 100
-rdc_inp rf_inp 0 100meg
-rdc_inn rf_inn 0 100meg
+* source and load, as .sp ports that also serve the transient
+* rf_env is the differential EMF amplitude in volts, driven by the deck,
+* so the available power is rf_env^2 / (8 * 100 ohm)
+brf_p rf_inp rf_drive_p v = 0.5*v(rf_env)*sin(2*pi*fin*time)
+vport1 rf_drive_p rf_drive_n dc 0 ac 1 portnum 1 z0 100
+brf_n rf_drive_n rf_inn v = 0.5*v(rf_env)*sin(2*pi*fin*time)
+rfloat_p rf_drive_p 0 100meg
+rfloat_n rf_drive_n 0 100meg
 vport2 rf_load 0 dc 0 ac 0 portnum 2 z0 50
-.else
-brf_p rf_src_p 0 v = 0.5*v(rf_env)*sin(2*pi*fin*time)
-brf_n rf_src_n 0 v = -0.5*v(rf_env)*sin(2*pi*fin*time)
-rsrc_p rf_src_p rf_inp 50
-rsrc_n rf_src_n rf_inn 50
-rload rf_load 0 50
-.endif
 
 xdut rf_inp rf_inn en1 en2 en3 en4 rf_out rf_gnd
 + vdd_pa1 vdd_pa2 vdd_pa3 vdd_pa4 vss_pa1 vss_pa2 vss_pa3 vss_pa4

@@ -21,6 +21,9 @@ xbypass2 vdd_pa2 vss_pa2 pa_bypass
 xbypass3 vdd_pa3 vss_pa3 pa_bypass
 xbypass4 vdd_pa4 vss_pa4 pa_bypass
 
+* the driver's class-AB current needs its own bypass, the fifth 4 pF of 20
+xbypass_drv vdd_drv vss_drv pa_bypass
+
 * bias lines, about 400 um each
 cwire_vbn vbn vss 40f
 cwire_vbp vbp vss 40f

@@ -1,3 +1,41 @@
-* placeholder
+* pa_combiner: lumped model of four transformers, secondaries in series
+
+* one transformer: k = 0.75, Q = 12 per winding at 2.4 GHz.
+* The primary has 7.2 times the secondary's inductance, so the effective
+* ratio with the magnetising inductance tuned out is m = 0.28 and each primary
+* sees 50 / (k m^2), 159 ohm with four stages on and 638 ohm with one.
+.subckt pa_combiner_transformer p n s_top s_bottom gnd
+lp p pr 5.4n
+rp pr n 6.8
+ls s_top sr 0.752n
+rs sr sc 0.945
+kt lp ls 0.75
+
+* primary tuning, 0.48 pF: with the stage's drain capacitance, about 0.34 pF,
+* it resonates the 5.4 nH at 2.4 GHz
+xcp p n sky130_fd_pr__cap_mim_m3_1 w=20 l=12
+
+* secondary tuning, 5.3 pF: the leakage (1 - k^2) Ls plus a quarter of the
+* 2 nH of the rf_out and rf_gnd bond wires, so the chain stays resonant
+* whatever the enable pattern
+xcs1 sc s_bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=29.5
+xcs2 sc s_bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=29.5
+xcs3 sc s_bottom sky130_fd_pr__cap_mim_m3_1 w=30 l=29.5
+
+* interwinding capacitance, 160 fF in all for a stacked winding of this size,
+* a quarter from each primary end to each secondary end
+cw1 p s_top 40f
+cw2 p s_bottom 40f
+cw3 n s_top 40f
+cw4 n s_bottom 40f
+
+* the series capacitors leave sc floating at DC; 100 kohm gives it a level
+xrdc sc gnd gnd sky130_fd_pr__res_high_po_0p35 l=107
+.ends
+
 .subckt pa_combiner p1 n1 p2 n2 p3 n3 p4 n4 rf_out rf_gnd
+xt1 p1 n1 rf_out chain1 rf_gnd pa_combiner_transformer
+xt2 p2 n2 chain1 chain2 rf_gnd pa_combiner_transformer
+xt3 p3 n3 chain2 chain3 rf_gnd pa_combiner_transformer
+xt4 p4 n4 chain3 rf_gnd rf_gnd pa_combiner_transformer
 .ends

@@ -1,0 +1,75 @@
+"""Rollett stability factor of a two-port from its S-parameters."""
+
+import numpy as np
+
+from measure.waves import MeasureError, real_array
+
+
+def rollett(s11, s12, s21, s22):
+    """Return (K, |delta|) as arrays, one value per frequency point.
+
+    K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|) with
+    delta = S11 S22 - S12 S21. The two-port is unconditionally stable where
+    K > 1 and |delta| < 1.
+    """
+    names = ("s11", "s12", "s21", "s22")
+    s11, s12, s21, s22 = (
+        _complex_array(values, name) for values, name in zip((s11, s12, s21, s22), names))
+    lengths = {name: len(values) for name, values in zip(names, (s11, s12, s21, s22))}
+    if len(set(lengths.values())) != 1:
+        raise MeasureError(f"S-parameters of unequal length: {lengths}")
+    if len(s11) == 0:
+        raise MeasureError("no S-parameter points")
+
+    transfer = np.abs(s12 * s21)
+    if np.any(transfer == 0):
+        index = int(np.argmax(transfer == 0))
+        raise MeasureError(f"|S12 S21| is zero at point {index}, K is undefined")
+
+    delta = s11 * s22 - s12 * s21
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * transfer)
+    return k, np.abs(delta)
+
+
+def worst(k_sets, delta_sets):
+    """Return (lowest K, highest |delta|) over several patterns.
+
+    Each pattern contributes one K array and one |delta| array, in the same
+    order in both lists.
+    """
+    k_sets = list(k_sets)
+    delta_sets = list(delta_sets)
+    if not k_sets:
+        raise MeasureError("no patterns to compare")
+    if len(k_sets) != len(delta_sets):
+        raise MeasureError(f"{len(k_sets)} K sets but {len(delta_sets)} delta sets")
+
+    k_min = None
+    delta_max = None
+    for index, (k, delta) in enumerate(zip(k_sets, delta_sets)):
+        k = _real_vector(k, f"K of pattern {index}")
+        delta = _real_vector(delta, f"|delta| of pattern {index}")
+        if len(k) != len(delta):
+            raise MeasureError(f"pattern {index} has {len(k)} K values and {len(delta)} |delta| values")
+        k_min = k.min() if k_min is None else min(k_min, k.min())
+        delta_max = delta.max() if delta_max is None else max(delta_max, delta.max())
+    return float(k_min), float(delta_max)
+
+
+def _complex_array(values, name):
+    try:
+        array = np.atleast_1d(np.asarray(values, dtype=complex))
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be 1-D")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} has a non-finite value")
+    return array
+
+
+def _real_vector(values, name):
+    array = np.atleast_1d(real_array(values, name))
+    if array.ndim != 1 or len(array) == 0:
+        raise MeasureError(f"{name} must be a non-empty 1-D array")
+    return array
