@@ -1,0 +1,26 @@
+* Aegen bias loops: return ratio of the vbn and vbp loops in pa_bias
+* A unit AC voltage is injected at each loop's probe in turn, in the whole
+* amplifier with all four stages on, so the lines carry their real loads.
+* The probe sits at the amplifier's gate input, whose impedance is far above
+* the replica drain's, so the voltage-injection ratio is the loop gain.
+.include $ROOT/bench/package.spice
+.include $ROOT/cells/aegen_pa.spice
+venv rf_env 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+alter @v.xdut.xbias.vprobe_n[acmag] = 1
+ac dec 40 1k 10g
+let loop_n = -v(xdut.xbias.dn)/v(xdut.xbias.dn_sense)
+wrdata bias_loop_n.txt loop_n
+
+alter @v.xdut.xbias.vprobe_n[acmag] = 0
+alter @v.xdut.xbias.vprobe_p[acmag] = 1
+ac dec 40 1k 10g
+let loop_p = -v(xdut.xbias.dp)/v(xdut.xbias.dp_sense)
+wrdata bias_loop_p.txt loop_p
+.endc
+.end
