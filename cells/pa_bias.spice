@@ -1,123 +1,132 @@
-* Aegen class-AB bias generator
+* pa_bias: class-AB bias generator, CTAT plus PTAT reference and replica loops
 
 .subckt pa_bias vbn vbp vbd vdd vss
 
-* ctat leg
-* The narrow short devices set the current through their Vgs over rc, so their
-* threshold rises with the resistor at ss and falls with it at ff.
-xmc1a ctat_drain ctat_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmc1b ctat_drain ctat_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrc ctat_ref vss vss sky130_fd_pr__res_high_po_0p69 l=190
-xmpc2 ctat_ref ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpc1 ctat_drain ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmpc3 sum_n ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ctat loop closure
-xmnx ctat_drain ctat_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-vloop_ctat ctat_drain ctat_sense 0
-xmny ctat_gate ctat_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
+* CTAT leg: I = Vgs(mc1) / rc, about 5 uA
+* mc1 is short and narrow, so its threshold moves with process the way rc does.
+* mc2 is wide and runs in weak inversion, so the stack of two Vgs fits at 1.62 V.
+xmc1 cy cx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpc0 ctat_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcg ctat_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xmc2 cd cy cx vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8
++ ad=11.6 as=13.3 pd=4.6 ps=15.6
+xrc cx vss vss sky130_fd_pr__res_high_po_0p35 l=160
+xmc3 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=0.6 ps=11.2
+xmc4 cy cd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=0.6 ps=11.2
 
-* ptat leg
-xmn3 ptat_n ptat_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmn4 ptat_p ptat_n ptat_src vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32
-+ ad=23.2 as=24.65 pd=169.28 ps=179.86
-xrp ptat_src vss vss sky130_fd_pr__res_high_po_0p69 l=60
-xmp3 ptat_n ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp4 ptat_p ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5 sum_n ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PTAT leg: I = n Vt ln(8) / rp, about 25 uA, pair in weak inversion
+xmp1 pa pa vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1
++ ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmp2 pb pa ps vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=8
++ ad=23.2 as=26.1 pd=9.3 ps=30.4
+xrp ps vss vss sky130_fd_pr__res_high_po_0p35 l=2.5
+xmp3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmp4 pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* start-up
-xmpu kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmd1 kick ctat_ref detect vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd2 detect ptat_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
-xms1 ctat_gate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms2 ptat_p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up: a weak pull-up holds su high until both references conduct;
+* the kick devices are long so they only nudge the mirrors and never fight them
+xsu_pull su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
+xsu_sense1 su cx vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.6 ps=4.6
+xsu_sense2 su2 pa vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1
++ ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsu_pull2 su2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
+xsu_kick1 cd su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
+xsu_kick2 pb su2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1
++ ad=0.15 as=0.15 pd=1.6 ps=1.6
 
-* summed current for the nmos side
-xmsn sum_n sum_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sum of both legs, 50 uA, into the NMOS master: about 3/4 CTAT and 1/4 PTAT,
+* the mix whose temperature slopes cancel
+xsum_c sum cd vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=11.6 as=13.3 pd=4.6 ps=15.6
+xsum_p sum pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+xnm sum sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=0.6 ps=11.3
 
-* mid-supply reference
-xrm1 vdd mid vss sky130_fd_pr__res_high_po_0p35 l=190
-xrm2 mid vss vss sky130_fd_pr__res_high_po_0p35 l=190
-xcm mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* PMOS master for the sources, 50 uA
+xnm_p pm sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
++ ad=1.45 as=2.9 pd=0.6 ps=11.3
+xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
++ ad=5.8 as=7.5 pd=2.3 ps=13.3
 
-* nmos replica
-xmrn rep_n vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-+ ad=4.35 as=5.8 pd=31.74 ps=42.32
-xmsrc1 rep_n ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1 nf=21
-+ ad=12.76 as=12.76 pd=94.38 ps=94.38
-xmsrc2 rep_n ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=1 nf=21
-+ ad=12.76 as=12.76 pd=94.38 ps=94.38
-vloop_vbn vbn vbn_rep 0
+* mid-supply reference for the replica drains
+xrmid1 vdd mid vss sky130_fd_pr__res_high_po_0p35 l=40
+xrmid2 mid vss vss sky130_fd_pr__res_high_po_0p35 l=40
 
-* nmos replica loop amplifier
-xmtn tail_n sum_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmin1 ota_n rep_n tail_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmin2 vbn mid tail_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmln1 ota_n ota_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmln2 vbn ota_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS replica: one quarter of a stage side (6 of 24 fingers), 500 uA at vdd/2
+xsrc_n dn pm vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40
++ ad=58 as=59.7 pd=23.2 ps=33.9
+xrep_n dn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=6.0 pd=1.7 ps=13.6
 
-* pmos replica
-xmrp rep_p vbp_rep vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.15 nf=15
-+ ad=11.6 as=11.6 pd=84.64 ps=84.64
-xmsnk rep_p sum_n vss vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=21
-+ ad=12.76 as=12.76 pd=94.38 ps=94.38
-vloop_vbp vbp vbp_rep 0
+* PMOS replica: one quarter of a stage side (20 of 80 fingers), 500 uA at vdd/2
+xrep_p dp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24
++ ad=14.5 as=16.2 pd=5.8 ps=17.1
+xsnk_p dp sum vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20
++ ad=14.5 as=16.2 pd=5.8 ps=17.1
 
-* pmos replica loop amplifier
-xmtp tail_p sum_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmip1 ota_p rep_p tail_p vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmip2 vbp mid tail_p vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmlp1 ota_p ota_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlp2 vbp ota_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loop break points: zero-volt probes where the bias_loop bench injects
+vprobe_n dn_sense dn 0
+vprobe_p dp_sense dp 0
 
-* driver bias
-xmvs1 vbd ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=35
-+ ad=10.44 as=10.44 pd=82.44 ps=82.44
-xmvs2 vbd ptat_p vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=35
-+ ad=10.44 as=10.44 pd=82.44 ps=82.44
-xmvd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* loop amplifiers: out = A (drain - mid), 10 uA tails
+xta_n tn sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.6 ps=4.6
+xina_n an_l dn_sense tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+xinb_n vbn mid tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+xlda_n an_l an_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+xldb_n vbn an_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
 
-* bias line decoupling
-xcn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp1 vbp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp2 vbp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp3 vbp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp4 vbp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp5 vbp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xta_p tp sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.6 ps=4.6
+xina_p ap_l dp_sense tp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+xinb_p vbp mid tp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+xlda_p ap_l ap_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+xldb_p vbp ap_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* line decoupling, 20 pF each: the loops' dominant pole, and the charge that
+* an enabling stage pulls through its gate resistors
+xcbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn6 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn7 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn8 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn9 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn10 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbn11 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=12
+xcbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp7 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp8 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp9 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp10 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbp11 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=12
+
+* driver bias: diode of the driver's fingers (4 of 128), 1/32 of 10 mA
+xsrc_d vbd pm vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=1 nf=25
++ ad=36.3 as=38 pd=14.5 ps=28.8
+xrep_d vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
++ ad=2.9 as=4.6 pd=1.2 ps=12.1
 .ends
