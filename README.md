@@ -83,7 +83,8 @@ make test     # measurement tests, then signoff run on every configuration in si
 
 ## Run time
 
-The whole `signoff run signoff/aegen.toml` took 2 min 56 s of wall time and
+`.ci/run` on a clean clone took 172 s on 8 cores. The whole
+`signoff run signoff/aegen.toml` took 2 min 56 s of wall time and
 21.8 core-minutes on 8 cores (the run above). Per corner, single-threaded
 ngspice: compression about 85 s, ringdown about 45 s, function about 26 s,
 startup about 15 s, bias about 5 s, sparam, bias_loop and combiner about 2 s
