@@ -9,6 +9,7 @@ from measure.waves import MeasureError
 
 T_REF = 20e-9
 T_STEP = 5e-9
+T_LEAD = 30e-9
 CYCLES = 8
 STEPS = 33
 VDD_ENV = "SIGNOFF_VDD"
@@ -17,7 +18,7 @@ VDD_ENV = "SIGNOFF_VDD"
 def drive_points():
     """Input power and the end time of every step of the staircase."""
     pin = [-20.0] + [-6.0 + 0.5 * n for n in range(STEPS)]
-    ends = [T_REF] + [T_REF + (n + 1) * T_STEP for n in range(STEPS)]
+    ends = [T_REF] + [T_REF + T_LEAD + (n + 1) * T_STEP for n in range(STEPS)]
     return np.array(pin), np.array(ends)
 
 

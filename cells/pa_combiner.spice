@@ -11,9 +11,9 @@ ls s_top sr 0.752n
 rs sr sc 0.945
 kt lp ls 0.75
 
-* primary tuning, 0.48 pF: with the stage's drain capacitance, about 0.34 pF,
-* it resonates the 5.4 nH at 2.4 GHz
-xcp p n sky130_fd_pr__cap_mim_m3_1 w=20 l=12
+* primary tuning, 0.15 pF: the stage's drain and neutralisation capacitance
+* does most of the resonating of the 5.4 nH at 2.4 GHz
+xcp p n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * secondary tuning, 5.3 pF: the leakage (1 - k^2) Ls plus a quarter of the
 * 2 nH of the rf_out and rf_gnd bond wires, so the chain stays resonant

@@ -1,0 +1,92 @@
+"""Bias-line and common-mode recovery after enable steps with RF on, from the enable bench."""
+
+import numpy as np
+
+from bench.figures import FIN, emit, main, table
+from measure.recovery import cycle_mean, excursion, recovery_time
+from measure.settling import worst_settle
+
+T_ENABLE = 6e-9
+TAIL = 2e-9
+
+# Bands. The stages idle near weak inversion, where gm/Id is 15 to 20 /V, so
+# 2 mV on vbn or vbp moves a stage's current by 3 to 4%, a quarter of the
+# quiescent-current tolerance. The drains' common mode moves about 10 mV per
+# mV on vbp, so its band is the same 2 mV seen at the drains.
+LINE_BAND = 2e-3
+COMMON_BAND = 20e-3
+
+
+def averaged(wave, name):
+    return cycle_mean(wave["time"], wave[name], 1.0 / FIN)
+
+
+def common_mode(wave, stage):
+    t = wave["time"]
+    y = 0.5 * (wave[f"v(xdut.out{stage}_p)"] + wave[f"v(xdut.out{stage}_n)"])
+    return cycle_mean(t, y, 1.0 / FIN)
+
+
+def on_grid(t, y, grid):
+    return np.interp(grid, t, y)
+
+
+def tail_mean(t, y):
+    return float(np.mean(y[t >= t[-1] - TAIL]))
+
+
+def report(step, signal, t, y, final, band, times):
+    emit(f"{step}_{signal}_mv", 1e3 * excursion(t, y, T_ENABLE, final))
+    elapsed, settled = recovery_time(t, y, T_ENABLE, band, final)
+    if not settled:
+        print(f"note: {step}: {signal} still outside +-{1e3 * band:g} mV at the end of the run")
+    emit(f"{step}_{signal}_ns", 1e9 * elapsed)
+    times.append(elapsed)
+
+
+def en4_step(times):
+    # Both runs share the RF start, whose own disturbance of the lines is
+    # still decaying at the step, so the lines and stages 1 to 3 are taken
+    # against the run in which en4 stays low.
+    stepped = table("enable_en4.txt")
+    held = table("enable_en4_ref.txt")
+    for line in ("vbn", "vbp"):
+        t, y = averaged(stepped, f"v(xdut.{line})")
+        t_ref, y_ref = averaged(held, f"v(xdut.{line})")
+        report("en4", line, t, y - on_grid(t_ref, y_ref, t), 0.0, LINE_BAND, times)
+    for stage in (1, 2, 3):
+        t, y = common_mode(stepped, stage)
+        t_ref, y_ref = common_mode(held, stage)
+        difference = y - on_grid(t_ref, y_ref, t)
+        report("en4", f"cm{stage}", t, difference, tail_mean(t, difference), COMMON_BAND, times)
+
+    # stage 4 against stage 1, an identical stage with the same drive
+    t, y4 = common_mode(stepped, 4)
+    _, y1 = common_mode(stepped, 1)
+    report("en4", "cm4", t, y4 - y1, 0.0, COMMON_BAND, times)
+
+
+def all_step(times):
+    # With every stage off the lines carry no gate current, so their value
+    # before the step is the final one. Each stage's common mode is taken
+    # against stage 1 of the en4 run, which ends in the same pattern.
+    wave = table("enable_all.txt")
+    for line in ("vbn", "vbp"):
+        t, y = averaged(wave, f"v(xdut.{line})")
+        before = (t >= T_ENABLE - TAIL) & (t < T_ENABLE)
+        report("all", line, t, y, float(np.mean(y[before])), LINE_BAND, times)
+    t_ref, y_ref = common_mode(table("enable_en4.txt"), 1)
+    for stage in (1, 2, 3, 4):
+        t, y = common_mode(wave, stage)
+        report("all", f"cm{stage}", t, y - on_grid(t_ref, y_ref, t), 0.0, COMMON_BAND, times)
+
+
+def figures():
+    times = []
+    en4_step(times)
+    all_step(times)
+    emit("recovery_ns", 1e9 * worst_settle(times))
+
+
+if __name__ == "__main__":
+    main(figures)
