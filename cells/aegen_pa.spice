@@ -11,10 +11,10 @@ xbias vbn vbp vbd vdd vss pa_bias
 cwire_drv_p drv_p vss_drv 60f
 cwire_drv_n drv_n vss_drv 60f
 
-xstage1 drv_p drv_n out1_p out1_n en1 vbn vbp vdd_pa1 vss_pa1 pa_stage
-xstage2 drv_p drv_n out2_p out2_n en2 vbn vbp vdd_pa2 vss_pa2 pa_stage
-xstage3 drv_p drv_n out3_p out3_n en3 vbn vbp vdd_pa3 vss_pa3 pa_stage
-xstage4 drv_p drv_n out4_p out4_n en4 vbn vbp vdd_pa4 vss_pa4 pa_stage
+xstage1 drv_p drv_n out1_p out1_n en1 vbn vdd_pa1 vss_pa1 pa_stage
+xstage2 drv_p drv_n out2_p out2_n en2 vbn vdd_pa2 vss_pa2 pa_stage
+xstage3 drv_p drv_n out3_p out3_n en3 vbn vdd_pa3 vss_pa3 pa_stage
+xstage4 drv_p drv_n out4_p out4_n en4 vbn vdd_pa4 vss_pa4 pa_stage
 
 xbypass1 vdd_pa1 vss_pa1 pa_bypass
 xbypass2 vdd_pa2 vss_pa2 pa_bypass

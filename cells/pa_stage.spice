@@ -1,9 +1,9 @@
-* pa_stage: complementary push-pull stage with enable, gate switches and neutralisation
+* pa_stage: complementary push-pull stage with enable, self-biased PMOS and neutralisation
 
 * one side: driver input to a drain on the primary
-.subckt pa_stage_half drv out gn gp en_on bias_on bias_off pre pre_b trim trim_b vbn_local vbn vbp vdd_pa vss_pa
+.subckt pa_stage_half drv out gn gp en_on bias_on bias_off pre pre_b vbn vdd_pa vss_pa
 
-* input coupling, 20 pF: about ten times the gate network behind it
+* input coupling, 20 pF
 xcin1 drv sw_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin2 drv sw_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin3 drv sw_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -16,24 +16,23 @@ xcin9 drv sw_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin10 drv sw_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin11 drv sw_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* switch nodes held near ground so the series NMOS keeps full gate drive
+* switch nodes held at ground so the series NMOS keeps full gate drive
 xrin sw_in vss_pa vss_pa sky130_fd_pr__res_high_po_0p35 l=1.1
 xrout sw_out vss_pa vss_pa sky130_fd_pr__res_high_po_0p35 l=1.1
 
-* series switch, 120 um: about 4 ohm at 0 V, opens when the stage is off
+* series switch, 120 um, about 4 ohm
 xsw sw_in sw_gate sw_out vss_pa sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 + ad=17.4 as=19.1 pd=7 ps=17.6
 * 10 kohm gate feed lets the gate follow the channel, so Vgs holds over the swing
 xrsw bias_on sw_gate vss_pa sky130_fd_pr__res_high_po_0p35 l=9
 
-* dummy load: an off stage shunts sw_in with the gates' share, so the driver
-* sees the same load in every enable pattern and every active stage gets equal drive
+* dummy load for an off stage, so every pattern loads the driver alike
 xcdummy1 sw_in dummy sky130_fd_pr__cap_mim_m3_1 w=30 l=11
 xcdummy2 sw_in dummy sky130_fd_pr__cap_mim_m3_1 w=30 l=11
 xsdummy dummy bias_off vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 + ad=2.9 as=4.6 pd=1.2 ps=12.1
 
-* gate coupling, about five times each gate: 5.5 pF on the NMOS gate, 11 pF on the PMOS gate
+* gate coupling, 5.5 pF NMOS and 11 pF PMOS
 xcgn1 sw_out gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgn2 sw_out gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgn3 sw_out gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -44,47 +43,36 @@ xcgp4 sw_out gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgp5 sw_out gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgp6 sw_out gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* gate bias through a switch, so an off stage draws nothing from vbn and vbp.
-* The switches close only after the precharge pulse.
-xsbn vbn bias_on bn_sw vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbn bn_sw gn vss_pa sky130_fd_pr__res_high_po_0p35 l=1.1
-xsbpn vbp bias_on bp_sw vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbpp vbp bias_off bp_sw vdd_pa sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.64 pd=0.58 ps=11.3
-xrbp bp_sw gp vss_pa sky130_fd_pr__res_high_po_0p35 l=1.1
+* NMOS gate bias, never switched
+* The gate stays at vbn when the stage is off, so enabling moves no charge on
+* the line. A mid-rail switch here would not conduct at ss, -40 C and 1.62 V.
+xrbn vbn gn vss_pa sky130_fd_pr__res_high_po_0p35 l=1.1
 
-* precharge: during the pulse the NMOS gate ties to the stage's local copy of
-* vbn and the PMOS gate to its own drain, so the PMOS settles at the NMOS's
-* current whatever the device sizes. sw_out is held at ground, because
-* otherwise the coupling caps' charge comes back through xrout tens of ns later.
+* PMOS gate self-bias from the drain
+* At DC the PMOS runs as a diode at the NMOS's current, which sets the
+* drains' common mode near vdd_pa - Vsg. The 5 kohm halves sit either side
+* of a 1 pF shunt, so the switch between them carries little RF and does
+* not pump the gate.
+xrfb1 out fb_out vss_pa sky130_fd_pr__res_high_po_0p35 l=4.6
+xcfb1 fb_out vdd_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* low-Vt pair, because a 1.8 V pair does not conduct at mid-rail at ss, -40 C, 1.62 V
+xsfb_n fb_out bias_on fb_gate vss_pa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfb_p fb_out bias_off fb_gate vdd_pa sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
++ ad=1.16 as=2.64 pd=0.58 ps=11.3
+xcfb2 fb_gate vdd_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrfb2 fb_gate gp vss_pa sky130_fd_pr__res_high_po_0p35 l=4.6
+
+* precharge: the PMOS gate tied to its own drain for the pulse, while sw_out
+* is held at ground so the coupling caps' charge does not return later
 xpcsw sw_out pre vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 + ad=5.8 as=7.5 pd=2.3 ps=13
-xpcn_n vbn_local pre gn vss_pa sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
-+ ad=9.3 as=11 pd=4.6 ps=15.6
-xpcn_p vbn_local pre_b gn vdd_pa sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32
-+ ad=18.6 as=20.3 pd=9.3 ps=19.9
-xpcp_n out pre gp vss_pa sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
-+ ad=9.3 as=11 pd=4.6 ps=15.6
-xpcp_p out pre_b gp vdd_pa sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64
-+ ad=46.4 as=48.1 pd=18.6 ps=29.2
+xpcp_n out pre gp vss_pa sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12
++ ad=6.96 as=8.12 pd=3.48 ps=11.48
+xpcp_p out pre_b gp vdd_pa sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=4.64 ps=14.64
 
-* trim: for about 1.5 ns after the precharge the gates tie straight to vbn and
-* vbp, in parallel with the bias resistors, so only the few tens of mV left by
-* the local copies come off the lines
-xtrn_n vbn trim gn vss_pa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
-+ ad=4.64 as=5.8 pd=2.32 ps=14
-xtrn_p vbn trim_b gn vdd_pa sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16
-+ ad=9.3 as=11 pd=4.6 ps=15.6
-xtrp_n vbp trim gp vss_pa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8
-+ ad=4.64 as=5.8 pd=2.32 ps=14
-xtrp_p vbp trim_b gp vdd_pa sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32
-+ ad=23.2 as=24.9 pd=9.3 ps=20.3
-
-* off clamps: NMOS gate to vdd_pa (on, shorts the primary), PMOS gate to vdd_pa (off)
-xcln gn en_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=3.3 pd=0.58 ps=13.3
+* off clamp, PMOS gate to vdd_pa
 xclp gp en_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=3.3 pd=0.58 ps=13.3
 
@@ -98,15 +86,15 @@ xmp1 out gp vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96
 xmp2 out gp vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96
 + ad=69.6 as=71.3 pd=27.8 ps=38.4
 
-* wire estimates: drain strap to the primary, gate straps
+* wire estimates
 cw_out out vss_pa 80f
 cw_gn gn vss_pa 20f
 cw_gp gp vss_pa 50f
 .ends
 
-.subckt pa_stage drv_p drv_n out_p out_n en vbn vbp vdd_pa vss_pa
+.subckt pa_stage drv_p drv_n out_p out_n en vbn vdd_pa vss_pa
 
-* enable buffer: en_off = not en, en_on = en
+* enable buffer
 xeinvn en_off en vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xeinvp en_off en vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
@@ -116,7 +104,7 @@ xebufn en_on en_off vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 xebufp en_on en_off vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=3.3 pd=0.58 ps=13.3
 
-* precharge pulse, pre = en_on and not en_late, about 3.5 ns at tt.
+* precharge pulse, pre = en_on and not en_late, about 3.5 ns at tt
 * The delay is a kit resistor into a MIM cap, so it follows the res and cap corners.
 xrdel en_on en_slow vss_pa sky130_fd_pr__res_high_po_0p35 l=20
 xcdel en_slow vss_pa sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
@@ -137,7 +125,7 @@ xpinvn pre pre_b vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 xpinvp pre pre_b vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=3.3 pd=0.58 ps=13.3
 
-* bias switches: bias_on = en_on and en_late, so they open at once when en falls
+* bias_on = en_on and en_late, so the switches open at once when en falls
 xbnor_n1 bias_on en_off vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnor_n2 bias_on en_late_b vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
@@ -151,42 +139,17 @@ xbinvn bias_off bias_on vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 xbinvp bias_off bias_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim pulse, trim = bias_on and not bias_on delayed by about 1.5 ns
-xrdel2 bias_on bias_slow vss_pa sky130_fd_pr__res_high_po_0p35 l=20
-xcdel2 bias_slow vss_pa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xd2invn bias_late_b bias_slow vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2invp bias_late_b bias_slow vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtnand_n1 trim_b bias_on tnand vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtnand_n2 tnand bias_late_b vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtnand_p1 trim_b bias_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtnand_p2 trim_b bias_late_b vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtinvn trim trim_b vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtinvp trim trim_b vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=3.3 pd=0.58 ps=13.3
-
-* local vbn copy: a PMOS at vbp into an NMOS diode, about 2 mA during the
-* precharge only. The 120:480 ratio is set against vbn at tt with no RF.
-* The switch sits on the drain side so that the device on vbp keeps its
-* channel and draws little charge from the line when it switches.
-xvbn_feed vbn_feed vbp vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96
-+ ad=69.6 as=71.3 pd=27.8 ps=38.5
-xvbn_switch vbn_local pre_b vbn_feed vdd_pa sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
-+ ad=11.6 as=13.3 pd=4.6 ps=15.6
-xvbn_diode vbn_local vbn_local vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=19.1 pd=7 ps=17.6
-
 * two sides, drv_p drives out_p
-xhalf_p drv_p out_p gn_p gp_p en_on bias_on bias_off pre pre_b trim trim_b vbn_local vbn vbp vdd_pa vss_pa pa_stage_half
-xhalf_n drv_n out_n gn_n gp_n en_on bias_on bias_off pre pre_b trim trim_b vbn_local vbn vbp vdd_pa vss_pa pa_stage_half
+xhalf_p drv_p out_p gn_p gp_p en_on bias_on bias_off pre pre_b vbn vdd_pa vss_pa pa_stage_half
+xhalf_n drv_n out_n gn_n gp_n en_on bias_on bias_off pre pre_b vbn vdd_pa vss_pa pa_stage_half
 
-* neutralisation: each drain to the opposite gates, near the devices' Cgd
+* primary short for an off stage
+* 160 um across the primary gives about 3 ohm, as two 320 um NMOS at full
+* gate drive did. The NMOS gates stay biased, so the drains sit at ground.
+xshort out_p en_off out_n vss_pa sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
++ ad=23.2 as=24.9 pd=9.3 ps=20.3
+
+* neutralisation, each drain to the opposite gates
 xneut_np out_p gn_n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xneut_nn out_n gn_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xneut_pp out_p gp_n sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
