@@ -1,6 +1,7 @@
 * Aegen combiner alone: primary impedances and loss at 2.4 GHz per enable pattern
 * Each active primary is driven by a balanced unit AC voltage. An off stage
-* stands in as its two on NMOS (about 2.5 ohm each side) and every stage as its
+* stands in as its 160 um primary short (about 3 ohm across) and its two NMOS
+* idling at vbn with no drain voltage (about 6 ohm each side), and every stage as its
 * 0.34 pF of drain capacitance. The output has the package's bond wires and 50 ohm.
 
 * 4 on
@@ -34,8 +35,9 @@ cst3_k3 p3_k3 n3_k3 0.34p
 vp3_k3 p3_k3 0 dc 0 ac 0.5
 vn3_k3 n3_k3 0 dc 0 ac 0.5 180
 cst4_k3 p4_k3 n4_k3 0.34p
-ron4p_k3 p4_k3 0 2.5
-ron4n_k3 n4_k3 0 2.5
+ron4p_k3 p4_k3 0 6
+ron4n_k3 n4_k3 0 6
+rshort4_k3 p4_k3 n4_k3 3
 xc_k3 p1_k3 n1_k3 p2_k3 n2_k3 p3_k3 n3_k3 p4_k3 n4_k3 out_k3 gnd_k3 pa_combiner
 lout_k3 out_k3 wo_k3 1n
 rwout_k3 wo_k3 load_k3 0.5
@@ -51,11 +53,13 @@ cst2_k2 p2_k2 n2_k2 0.34p
 vp2_k2 p2_k2 0 dc 0 ac 0.5
 vn2_k2 n2_k2 0 dc 0 ac 0.5 180
 cst3_k2 p3_k2 n3_k2 0.34p
-ron3p_k2 p3_k2 0 2.5
-ron3n_k2 n3_k2 0 2.5
+ron3p_k2 p3_k2 0 6
+ron3n_k2 n3_k2 0 6
+rshort3_k2 p3_k2 n3_k2 3
 cst4_k2 p4_k2 n4_k2 0.34p
-ron4p_k2 p4_k2 0 2.5
-ron4n_k2 n4_k2 0 2.5
+ron4p_k2 p4_k2 0 6
+ron4n_k2 n4_k2 0 6
+rshort4_k2 p4_k2 n4_k2 3
 xc_k2 p1_k2 n1_k2 p2_k2 n2_k2 p3_k2 n3_k2 p4_k2 n4_k2 out_k2 gnd_k2 pa_combiner
 lout_k2 out_k2 wo_k2 1n
 rwout_k2 wo_k2 load_k2 0.5
@@ -68,14 +72,17 @@ cst1_k1 p1_k1 n1_k1 0.34p
 vp1_k1 p1_k1 0 dc 0 ac 0.5
 vn1_k1 n1_k1 0 dc 0 ac 0.5 180
 cst2_k1 p2_k1 n2_k1 0.34p
-ron2p_k1 p2_k1 0 2.5
-ron2n_k1 n2_k1 0 2.5
+ron2p_k1 p2_k1 0 6
+ron2n_k1 n2_k1 0 6
+rshort2_k1 p2_k1 n2_k1 3
 cst3_k1 p3_k1 n3_k1 0.34p
-ron3p_k1 p3_k1 0 2.5
-ron3n_k1 n3_k1 0 2.5
+ron3p_k1 p3_k1 0 6
+ron3n_k1 n3_k1 0 6
+rshort3_k1 p3_k1 n3_k1 3
 cst4_k1 p4_k1 n4_k1 0.34p
-ron4p_k1 p4_k1 0 2.5
-ron4n_k1 n4_k1 0 2.5
+ron4p_k1 p4_k1 0 6
+ron4n_k1 n4_k1 0 6
+rshort4_k1 p4_k1 n4_k1 3
 xc_k1 p1_k1 n1_k1 p2_k1 n2_k1 p3_k1 n3_k1 p4_k1 n4_k1 out_k1 gnd_k1 pa_combiner
 lout_k1 out_k1 wo_k1 1n
 rwout_k1 wo_k1 load_k1 0.5

@@ -62,11 +62,13 @@ xnm_p pm sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 
-* mid-supply reference for the replica drains
+* mid-supply reference for the PMOS replica's drain
 xrmid1 vdd mid vss sky130_fd_pr__res_high_po_0p35 l=40
 xrmid2 mid vss vss sky130_fd_pr__res_high_po_0p35 l=40
 
-* NMOS replica: 8 of a stage side's 64 fingers, about 420 uA at vdd/2
+* NMOS replica: 8 of a stage side's 64 fingers, about 420 uA
+* Its drain is held at vbp, the Vsg below vdd at which the stages' self-biased
+* PMOS sits, so the replica sees the stages' own drain level at every corner.
 xsrc_n dn pm vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=42
 + ad=34.8 as=36.5 pd=14 ps=24.6
 xrep_n dn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
@@ -86,7 +88,7 @@ vprobe_p dp_sense dp 0
 * Wide input pairs run in weak inversion, to keep the tails saturated at 1.62 V and -40 C.
 xta_n tn sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.6 ps=4.6
-xina_n an_l mid tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
+xina_n an_l vbp tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 xinb_n fn dn_sense tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
