@@ -83,6 +83,11 @@ def figures():
     # two stages on, output 6 dB under the four-stage P1dB
     half = table("compression_k2.txt")
     pin2, _, pout2, pdc2, pdrv2 = sweep(half, vdd)
+
+    # output at the top of the staircase, +10 dBm in, with four and two on
+    emit("pout_top_k4_dbm", pout[-1])
+    emit("pout_top_k2_dbm", pout2[-1])
+
     target = pout_1db - 6.0
     pin_back, de_back, de_back_all = at_output(
         pin2, pout2, target, efficiency(pout2, pdc2), efficiency(pout2, pdc2 + pdrv2))

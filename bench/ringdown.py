@@ -23,7 +23,11 @@ def settle_or_bound(t, y, t_event, tolerance, final):
     """
     if abs(y[-1] - final) > tolerance:
         return t[-1] - t_event, False
-    return settle_time(t, y, t_event, tolerance, final=final, hold=TAIL), True
+    # a signal that enters the band only in the last TAIL has not shown that it stays
+    elapsed = settle_time(t, y, t_event, tolerance, final=final, hold=0.0)
+    if t[-1] - (t_event + elapsed) < TAIL:
+        return t[-1] - t_event, False
+    return elapsed, True
 
 
 def tail_mean(t, y):

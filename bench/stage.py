@@ -17,7 +17,7 @@ def step(amplitude):
     pout = dbm(sine_power(fundamental(t, wave["v(rf_load)"], FIN, end, CYCLES), R_LOAD))
     _, drain = window(t, wave["v(out1_p)"], FIN, end, CYCLES)
     _, rail = window(t, wave["v(vdd_pa1)"] - wave["v(vss_pa1)"], FIN, end, CYCLES)
-    gate = fundamental(t, wave["v(xstage1.gn_p)"], FIN, end, CYCLES)
+    gate = abs(fundamental(t, wave["v(xstage1.gn_p)"], FIN, end, CYCLES))
     current = -cycle_mean(t, wave["i(vsup_pa)"], FIN, end, CYCLES) / 4
     return pout, float(np.min(drain)), float(np.max(drain)), float(np.min(rail)), gate, current
 

@@ -43,7 +43,7 @@ cw_drv drv vss_drv 60f
 xside_p rf_inp gate_p drv_p mid cm vdd_drv vss_drv pa_driver_half
 xside_n rf_inn gate_n drv_n mid cm vdd_drv vss_drv pa_driver_half
 
-* common-mode sense for the keepers, 2 kohm from each drain
+* common-mode sense for the keepers, 3.1 kohm from each drain
 xrcm_p drv_p cm vss_drv sky130_fd_pr__res_high_po_0p35 l=2.15
 xrcm_n drv_n cm vss_drv sky130_fd_pr__res_high_po_0p35 l=2.15
 

@@ -50,7 +50,7 @@ xrbn vbn gn vss_pa sky130_fd_pr__res_high_po_0p35 l=1.1
 
 * PMOS gate self-bias from the drain
 * At DC the PMOS runs as a diode at the NMOS's current, which sets the
-* drains' common mode near vdd_pa - Vsg. The 5 kohm halves sit either side
+* drains' common mode near vdd_pa - Vsg. The 5.5 kohm halves sit either side
 * of a 1 pF shunt, so the switch between them carries little RF and does
 * not pump the gate.
 xrfb1 out fb_out vss_pa sky130_fd_pr__res_high_po_0p35 l=4.6
