@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before circuit work, and a second reading of the plan
-added four cases. Each row gives the failing case, its severity, the fix that
-went in (or the reason for none) and the run that covers it. "Run exists"
-says whether that run is in the project now.
+added four cases. After the first cut a third round revised the budgets
+(findings 9 to 13), and two changes to the plan made during the drive-chain
+round were each reviewed by hand before they were built. Each row gives the
+failing case, its severity, the fix that went in (or the reason for none) and
+the run that covers it. "Run exists" says whether that run is in the project
+now. Runs are ``signoff sim`` runs of the schematic at commit 14d0d06, named
+*bench, corner*; ``stage`` and ``load`` are in ``design/aegen.toml``.
 
 Findings of the first review
 ----------------------------
@@ -113,3 +117,228 @@ Cases of the second reading
        five make the 20 pF of the specification.
      - compression bench (driver current, efficiency with the driver)
      - yes
+
+Third round: the budgets revised after the first cut
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 22 8
+
+   * - Case
+     - Severity
+     - Fix, or the reason for none
+     - Run and what it printed
+     - Run exists
+   * - 9. A class-A driver cannot pay for the stage that 14 dBm at 1.62 V
+       needs.
+     - serious
+     - The driver is class AB with a common-mode keeper. Its idle current
+       (14.6 mA at tt) sits in the quiescent table, but its bias does not
+       follow the envelope, and its swing bound is 0.45 of what the stages
+       need. Open, with ``p1db``.
+     - compression, every corner: driver current at P1dB 25.1 mA at tt,
+       12.6 to 29.3 mA over the corners, NMOS gate swing 0.36 V peak to peak
+       at tt; ringdown prints the rails and drains' common mode after RF
+       removal
+     - yes
+   * - 10. At 1.62 V the knee leaves almost no room, and 100 ohm per primary
+       cannot reach 15.5 dBm.
+     - serious
+     - Stage at 320 um NMOS and 960 um PMOS a side. The drains swing rail to
+       rail at saturation at ss_hot and ss_cold, so the knee is met. The load
+       stayed at 159 ohm (m = 0.28), because m = 0.37 broke the back-off
+       steps at tt. Saturated output 14.7 dBm at ss_hot.
+     - stage, tt, ss_hot and ss_cold: 1 dB points 14.2, 12.7, 11.2 dBm,
+       outputs at full drive 15.7, 14.7, 15.0 dBm, drain minimum -0.06 to
+       -0.09 V; p1db row at every corner (compression)
+     - yes
+   * - 11. An enabling stage dumps its gate-node charge onto the shared bias
+       lines.
+     - serious
+     - The NMOS gate stays on ``vbn`` when the stage is off, so it moves no
+       charge, and the PMOS gate no longer uses ``vbp``. An off stage shorts
+       its primary with its own 160 um NMOS.
+     - enable, every corner (row ``enable_recovery``): ``vbn`` moves -6 to
+       -25 mV, ``vbp`` under 1 mV; recovery 44 to 48 ns against 40 ns,
+       open, because of the drains' common mode
+     - yes
+   * - 12. A fast gate-bias RC loads the driver.
+     - moderate
+     - The NMOS gate resistor is 2 kohm and the PMOS self-bias 11 kohm, so
+       no gate node is held by a low resistance, and the enable transient is
+       handled by the precharge.
+     - load, tt: 8.9 mS and 5.77 pF a driver side at 2.4 GHz (12.3 mS at
+       ss_hot)
+     - yes
+   * - 13. Losses with stages off can put the 6 dB back-off point out of
+       reach.
+     - moderate
+     - The combiner loss is stated per pattern, and an off stage's primary
+       short (about 3 ohm) is well under the primary's 6.8 ohm.
+     - combiner, tt: 1.21, 1.54, 2.05 and 3.15 dB with four, three, two and
+       one on; compression prints the outputs at +10 dBm in with four and
+       two on next to P1dB
+     - yes
+
+Review of the line-driver plan
+------------------------------
+
+Before the bias lines were given line drivers and the ratio was tried at
+0.37, that change was worked through by hand against the specification. The
+findings were numbered on their own and are listed here as L1 to L9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 22 8
+
+   * - Case
+     - Severity
+     - Fix, or the reason for none
+     - Run and what it printed
+     - Run exists
+   * - L1. The quiescent budget is tight once the stages grow.
+     - moderate
+     - Stage and driver currents set from the tt run.
+     - bias, every corner: 37.5 mA at tt, 42.1 and 48.0 mA at ff_cold and
+       ff_hot (open)
+     - yes
+   * - L2. m = 0.37 leaves the saturated output short at ss.
+     - serious
+     - The ratio went back to 0.28 for the back-off steps, which makes the
+       saturated output shorter still. Open with ``p1db``.
+     - stage, ss_hot: 14.7 dBm at full drive
+     - yes
+   * - L3. The line drivers need compensation.
+     - serious
+     - Feeder gate capacitors as the dominant pole.
+     - bias_loop, every corner: 53 to 71 degrees
+     - yes
+   * - L4. A common-mode loop on the stage drains has little margin.
+     - moderate
+     - Not built. The stage uses a self-biased PMOS instead (review of the
+       changed stage plan below).
+     - none
+     - no
+   * - L5. That loop's headroom at 1.62 V is short.
+     - moderate
+     - Not built, as L4.
+     - none
+     - no
+   * - L6. The ``vbp`` line driver sinks only about 1 mA while an enabling
+       stage moves about 15 pC.
+     - moderate
+     - The stages no longer draw on ``vbp``.
+     - enable, every corner: ``vbp`` moves under 1 mV
+     - yes
+   * - L7. The gain row fails at ss_hot.
+     - serious
+     - Neutralisation and bias reset. 12.32 dB at ss_hot.
+     - sparam, every corner: 12.32 to 17.46 dB, K at least 3.6
+     - yes
+   * - L8. The coupling ratio is about 0.8, and the dummy load should be
+       about 1.6 pF a side.
+     - moderate
+     - Not changed. The ratio is 0.83 to 0.85, short of 0.9.
+     - load, tt and ss_hot
+     - yes
+   * - L9. The switch nodes' time constant is about 42 ns.
+     - moderate
+     - Not changed. It adds to the slow common-mode recovery.
+     - enable, ss_cold
+     - yes
+
+Review of the changed stage plan
+--------------------------------
+
+The self-biased PMOS, the unswitched NMOS gate bias and the primary short
+were reviewed by hand before they went in, by a reviewer who had the
+specification, the plan, the earlier findings and the two stage netlists. The
+reviewer's own decks were scratch runs outside the project; the runs named
+here are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 22 8
+
+   * - Case
+     - Severity
+     - Fix, or the reason for none
+     - Run and what it printed
+     - Run exists
+   * - 14. With only the NMOS referenced, the stage current follows the
+       drains' level: -19.6% at ss_cold, +28% at ff_hot.
+     - high
+     - The NMOS replica's drain follows ``vbp``.
+     - bias, every corner: -4.1% to +6.4% (met)
+     - yes
+   * - 15. The drains sit at 40% of the rail at ss_cold and 68% at ff_hot,
+       so one device clips early.
+     - high
+     - None yet. A common-mode loop to mid-rail is the fix, a change to the
+       plan. Open with ``p1db``.
+     - stage, ss_cold: small-signal drains at 0.63 V, swing reaches ground
+       with 0.3 V left at the top
+     - yes
+   * - 16. The self-bias loop is stable but slow (DC gain 4 to 7, about
+       86 ns at the PMOS gate), and the driver's mean-drain step throws the
+       drains to a rail when RF comes or goes.
+     - high
+     - None yet. Open with ``settle_rails`` and ``enable_recovery``.
+     - enable and ringdown, every corner: recovery 44 to 48 ns, rails 25 ns
+       (the record)
+     - yes
+   * - 17. After RF removal the output stays above 1 mV for 11 to 16 ns.
+     - high
+     - None yet. Open with ``settle_rf_off``.
+     - ringdown, tt: 11.07 ns
+     - yes
+   * - 18. The precharge pulse is too short at ss_cold and overshoots at
+       ff_hot, and one ladder node is left at the supply.
+     - moderate
+     - The low-Vt precharge NMOS was widened to 48 um. The pulse length is
+       unchanged.
+     - enable, ss_cold and ff_hot
+     - yes
+   * - 19. The quiescent total at tt is 40.65 mA.
+     - moderate
+     - Fixed with 14: 37.5 mA at tt.
+     - bias, tt
+     - yes
+   * - 20. The feedback ladder loads each primary with about 5.7 kohm.
+     - moderate
+     - The ladder halves were raised to 5.5 kohm, which halves the loss and
+       slows the loop.
+     - compression, tt: drain efficiency 23.7% at P1dB
+     - yes
+   * - 21. No bench shows the stage's own loop stable.
+     - moderate
+     - Not built. Listed in ``signoff/pending``.
+     - none
+     - no
+   * - 22. An off stage draws 96 uA at ff_hot, near the 0.1 mA row.
+     - moderate
+     - None. Most of it is the output PMOS's own leakage.
+     - function, ff_hot: 0.056 mA at full drive
+     - yes
+   * - 23. Each corner relies on one half of the low-Vt switch, and layout
+       needs the low-Vt implant.
+     - low
+     - None. Noted for the drawn stage.
+     - none
+     - no
+   * - 24. Mismatch between halves is harmless, but the shared replica
+       spreads the stages by about -19% to +16%.
+     - low
+     - Doubling the NMOS replica did not move it (bias, tt, 20 samples,
+       variant). Open.
+     - bias, tt, 20 samples: -18.7% to +12.7%, one sample outside
+     - yes
+   * - 25. The ring-down bench removes RF before the new loop settles, and
+       judges against the record's last 1 ns.
+     - low
+     - A signal that enters its band in the last 1 ns now counts as
+       unsettled.
+     - ringdown, every corner
+     - yes
+

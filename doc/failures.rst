@@ -1,8 +1,13 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix that went in. Figures name the bench and corner that showed them.
+Each entry is a failure met while building the design, with its cause and
+the fix that went in, or the attempts made where the row is still open.
+Figures name the bench and corner that showed them. The entries from
+"P1dB of the drive chain" on are from the drive-chain round. Their runs were
+made with ``signoff sim`` on the schematic, one bench at one corner, at
+commit 14d0d06 unless an entry says otherwise. Runs marked "variant" were
+made in a copy of the project with the change named, and are not kept.
 
 Back-off steps compressed at full drive
 ---------------------------------------
@@ -18,7 +23,8 @@ capacitance. We lowered m to 0.28 (159 ohm per primary, four on), so the
 stages reach the rails in every pattern, and raised the primary inductance to
 5.4 nH so that the primary tank keeps a loaded Q near 2. The step error at tt
 became 0.8 dB and the small-signal gain rose by about 4 dB. The price is
-output power: P1dB at tt sits near 14 dBm instead of the planned 16 dBm.
+output power. In the first cut's CI run the output at +6 dBm in was 14.0 dBm
+at tt, but P1dB (compression bench, tt) was only 10.5 dBm.
 
 Drive depended on the enable pattern
 ------------------------------------
@@ -75,3 +81,151 @@ package broke the kit's parameter evaluation, so the source and load are now
 before the package include was overridden by the package's default, so the
 ring-down steps never happened and the first start-up run measured nothing.
 Every deck now sets its own parameters after the includes.
+
+P1dB of the drive chain
+-----------------------
+
+The first cut's P1dB was 10.5 dBm at tt. Three attempts are recorded, and the
+row is open.
+
+1. Stage to 320 um NMOS and 960 um PMOS a side, driver to 800 um a side with a
+   common-mode keeper, m = 0.37 (variant, earlier working session): 14.6 dBm at
+   tt and 13.7 dBm at ss_hot (compression), but the back-off steps missed by
+   1.8 to 1.9 dB at tt (function), which broke ``function_tt``. Rejected.
+2. The same at m = 0.32 (variant): 12.4 dBm at tt, 13.2 dBm at ss_hot, steps
+   1.27 dB at tt. Rejected.
+3. m = 0.28 with the self-biased stage (this commit): 11.5 dBm at tt, 11.5 at
+   ss_hot, 6.1 at ss_cold, 3.9 at ff_cold and 8.6 at ff_hot (compression).
+
+The stages alone compress at 14.2, 12.7 and 11.2 dBm at tt, ss_hot and
+ss_cold (stage), with their drains swinging rail to rail at saturation, so at
+m = 0.28 the load line caps the stage below 14 dBm at 1.62 V. The chain loses
+another 2.7 dB at tt in the driver, whose swing bound is 0.45 of what the
+stages need (design note). At ss_cold and ff_cold the gain is already 1 to
+2 dB under its -20 dBm value at -6 dBm in (compression, step by step), while
+the driver's mean current rises from 8.9 to 12.9 mA (ss_cold). We have not
+separated how much of that early drop is the driver's class-AB crossover and
+how much is the stages' common mode still settling in the staircase.
+
+Back-off steps at the corners
+-----------------------------
+
+The first cut's worst step error was 1.43 dB at ff_hot. The ``function`` row
+is open after three attempts.
+
+1. Larger stage and driver at m = 0.28 (variant, earlier session): 0.95 dB at
+   tt, 1.65 dB at ff_hot.
+2. The self-biased stage (this commit): 0.95 at tt, 1.02 at ss_cold, 1.15 at
+   ss_hot, 0.86 at ff_cold and 1.40 dB at ff_hot (function).
+3. The self-bias resistors at 2.9 kohm a half instead of 5.5 kohm (variant):
+   1.32 dB at ss_hot. Rejected.
+
+The one-on step carries the error. With four on the stages are limited at
++6 dBm in (primary swing 1.54 V at ss_hot against 1.82 V with one on), so the
+four-on output falls short of the one-on output plus 12 dB, and the combiner's
+extra 1.94 dB of loss at one on is not enough to make up for it.
+
+Precharge and trim switches cost gain
+-------------------------------------
+
+The first precharge for an enabling stage tied its gates to local copies of
+``vbn`` and ``vbp`` and then, for 1.5 ns, straight to the lines. Its switches
+on the gate nodes and drains took the gain at tt from 13.88 to 12.49 dB
+(sparam, tt, variant). Quartering them gave 13.49 dB. The stage now has no
+switch on the NMOS gate and only the drain-tie precharge on the PMOS gate, and
+reads 13.60 dB at tt and 12.32 dB at ss_hot (sparam).
+
+Mid-rail bias switches did not conduct at ss_cold
+-------------------------------------------------
+
+With the bias switches closed and RF on, the NMOS gate's mean sat at 1.17 to
+1.30 V against 0.81 V on ``vbn`` at ss_cold (enable deck with the gate nodes
+saved, variant). An NMOS switch with its gate at 1.62 V passing 0.81 V has
+about 0.8 V of Vgs less its body effect, so it is off, and the RF on the gate
+side pumped the node up through it. The stage ran far over its idle current
+with its drains near 0.5 V. The fix removes the switch: the NMOS gate stays on
+``vbn`` through 2 kohm, an off stage shorts its primary with a 160 um NMOS,
+and the one switch left at mid-rail, in the PMOS self-bias, is a low-Vt pair.
+
+Stage current followed the drains' level
+----------------------------------------
+
+With the self-biased PMOS the stage current is the NMOS's at the drains'
+level, vdd minus the PMOS's Vsg, while the replica in ``pa_bias`` held its
+drain at vdd/2. At L = 0.15 um that gap moved the current by -19.6% at ss_cold
+and +29.8% at ff_hot (bias, commit 179a1ea). The replica's drain now follows
+``vbp``: -2.2% at ss_cold and +3.4% at ff_hot (bias).
+
+Quiescent total at the fast corners
+-----------------------------------
+
+``iq_total`` reads 42.1 mA at ff_cold and 48.0 mA at ff_hot (bias), because the
+driver's bias is taken from the PTAT leg and rises to 18.0 and 24.9 mA there.
+Taking the driver's bias from the flat master instead (variant) brought ff_hot
+to 43.7 mA but dropped the gain at ss_hot to 11.61 dB (sparam). Rejected. The
+row is open after two attempts.
+
+Enable recovery and the drains' common mode
+-------------------------------------------
+
+``enable_recovery`` and ``settle_rails`` are open after three attempts.
+
+1. Precharge from local copies and a trim pulse, switches quartered (variant):
+   the enable bench at ss_cold ran to its end (47.8 ns) with stage 4 not on,
+   from the mid-rail switch failure above.
+2. Self-biased PMOS with 2.9 kohm halves (variant): 47.8 ns at ss_cold. The
+   stages already on recovered in 16 ns, the enabled stage's common mode did
+   not settle within 20 mV of stage 1's.
+3. 5.5 kohm halves and a 48 um low-Vt precharge switch (this commit): 47.8 ns
+   at tt, ss_cold and ss_hot, 44.2 ns at ff_cold (enable). ``vbn`` now moves
+   6 to 25 mV, against 120 mV expected for the first cut, and ``vbp`` under
+   1 mV, but ``vbn`` still leaves its 2 mV band for most of the run.
+
+``settle_rails`` stays at the ring-down record's 25 ns at every corner
+(ringdown). The self-bias loop has a DC gain of 4 to 7 and an open-loop time
+constant near 86 ns at the PMOS gate (review finding 16), and the driver's
+mean drain voltage steps by 0.3 to 0.4 V when RF comes or goes, which lands on
+both gates as common mode.
+
+RF removal leaves a slow bump at the output
+-------------------------------------------
+
+``settle_rf_off`` was 3.5 ns at tt in the first cut and is 11.07 ns now
+(ringdown, tt). The output does not ring: it carries a baseband bump of
+1.07 mV peak 7 to 10 ns after RF is removed, the drains' common mode settling
+through the transformers' interwinding capacitance. Faster self-bias halves of
+2.9 kohm made it 11.92 ns (ringdown, tt, variant). Open.
+
+Ring-down bench stopped at ff_cold
+----------------------------------
+
+At ff_cold one stage rail entered its 1 mV band 0.96 ns before the end of the
+record, inside the 1 ns hold, and the bench's script stopped with an error
+instead of a figure (ringdown, ff_cold). Such a signal has not shown that it
+stays settled, so it now counts as unsettled and prints the record's length,
+which fails its row.
+
+Stage current spread with mismatch
+----------------------------------
+
+With 20 mismatch samples at tt one sample reads -18.7% (bias, tt, 20 samples),
+against -8.2% to +10.4% for the first cut. The crossings of process against
+passives also move the stage current by +34.6% (ss, cold, res and cap low) and
+-25.2% (ff, hot, res and cap high), see the crossings record. Both are open.
+
+The planted de-Q short is not caught
+------------------------------------
+
+``fault_deq_short`` wires the bypass's damping capacitor straight to ground,
+which shorts its 30 ohm. Against the earlier stage it raised the rail bench's
+peak past 35 ohm at ss_hot and ff_hot. With the present stage the rail peak
+with all stages on reads 17.6 to 24.3 ohm with the fault against 17.0 to
+22.8 ohm without it (``signoff run signoff/aegen.toml --only faults``), because
+the stages' own current now damps the rail loop. The output ring-down does not
+see it either (ringdown with the fault, tt, ss_cold and ss_hot: the same
+figures as without it). With stage 1 off the rail peak is 54 ohm at tt without
+the fault and 63 ohm with it (rail deck with en1 low, scratch run), so the
+damping branch does little in either case. The fault stays in as a listed
+miss. It should be caught by ``settle_rails`` once that row is met, or by a
+bypass whose damping branch carries enough of the 4 pF to hold the off-stage
+rail under 35 ohm.
