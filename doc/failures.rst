@@ -229,3 +229,30 @@ damping branch does little in either case. The fault stays in as a listed
 miss. It should be caught by ``settle_rails`` once that row is met, or by a
 bypass whose damping branch carries enough of the 4 pF to hold the off-stage
 rail under 35 ohm.
+
+NMOS loop tail out of saturation at ss_cold
+-------------------------------------------
+
+Referring the NMOS replica's drain to ``vbp`` put the NMOS loop amplifier's
+inputs at ``vbp``, which is 0.61 V at ss_cold and 1.44 V at ff_hot. An
+operating-point run of the bias deck (scratch, commit 14d0d06) shows the
+amplifier's tail at 36 mV at ss_cold against a Vdsat of 118 mV, so the tail
+is in triode there, although the loop still holds the stage current
+(-2.2%, bias, ss_cold) with 71 degrees of margin (bias_loop, ss_cold). Three
+attempts, none kept:
+
+1. Low-Vt input pair, 40 um, with 8 um loads (variant): the tail rose to
+   101 mV at ss_cold, but at ff_hot the output-side input device was left
+   with 7 mV across it (fn at 0.949 V over a tail at 0.942 V), where the
+   committed design has 0.13 V.
+2. Low-Vt pairs of 60, 80 and 160 um (variants): the loop gain at ff_hot
+   collapsed (unity gain at 0.58 MHz with 60 um, no crossing with 80 and
+   160 um), and the stage current fell by up to 22%.
+3. A replica stack (NMOS under a PMOS diode, as a stage side) whose current
+   a PMOS copy compares with the reference at mid-supply (variant): the short
+   copy device's drain-voltage dependence moved the stage current from +26%
+   (ss_cold) to -51% (ff_hot). Rejected.
+
+The amplifier needs an input range from 0.6 V to 1.45 V at the two supplies,
+which a single NMOS pair under a PMOS diode load cannot give. It is open in
+``signoff/pending``.
