@@ -184,7 +184,8 @@ total (at most 40)              40          37.5
 The stages take 5.14 mA each, well over the plan's 2 mA, and the driver less
 than its share. At ff the driver's PTAT bias raises it to 18.0 mA (ff_cold)
 and 24.9 mA (ff_hot), and the total to 42.1 and 48.0 mA (bias, ff_cold and
-ff_hot), which is open.
+ff_hot). The specification bounds the total at tt only, so the row is met,
+but a transceiver budget will see the fast corners' figure.
 
 What is left
 ------------

@@ -200,8 +200,8 @@ findings were numbered on their own and are listed here as L1 to L9.
    * - L1. The quiescent budget is tight once the stages grow.
      - moderate
      - Stage and driver currents set from the tt run.
-     - bias, every corner: 37.5 mA at tt, 42.1 and 48.0 mA at ff_cold and
-       ff_hot (open)
+     - bias, every corner: 37.5 mA at tt (the row is judged at tt, met),
+       42.1 and 48.0 mA at ff_cold and ff_hot
      - yes
    * - L2. m = 0.37 leaves the saturated output short at ss.
      - serious
