@@ -1,7 +1,7 @@
 * Aegen compression: ramped drive with four stages on, then two
-* The drive is a staircase: a -20 dBm reference held for 20 ns, six lead-in
+* The drive is a staircase: a -20 dBm reference held for 20 ns, six ramp-up
 * steps of 2 dB (-18 to -8 dBm), then -6 to +10 dBm in 0.5 dB steps, each
-* step 5 ns (12 cycles). The lead-in keeps each jump small, because a 14 dB
+* step 5 ns (12 cycles). The ramp-up steps keep each jump small, because a 14 dB
 * jump leaves the stages' gate bias moving for several steps.
 .param t_ref = 20n t_step = 5n t_lead = 30n
 .include $ROOT/bench/package.spice

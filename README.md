@@ -38,7 +38,7 @@ Schematic figures (no layout yet) from `signoff sim signoff/aegen.toml BENCH
 commit 14d0d06, whose circuit is the one committed here. The mismatch row is
 the bias bench with `--samples 20` at tt. Rows marked open stand in
 `signoff/pending` with their reasons. The CI run's own figures are in its log
-(`build/signoff/aegen/report.json`).
+(`build/signoff/aegen/report.json`), and agree with the table where both exist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
@@ -95,12 +95,11 @@ make test     # measurement tests, then signoff run on every configuration in si
 
 ## Run time
 
-`.ci/run` on a clean clone took 172 s on 8 cores. The whole
-`signoff run signoff/aegen.toml` took 2 min 56 s of wall time and
-21.8 core-minutes on 8 cores (the run above). Per corner, single-threaded
-ngspice: compression about 85 s, ringdown about 45 s, function about 26 s,
-startup about 15 s, bias about 5 s, sparam, bias_loop and combiner about 2 s
-each; the 20 mismatch samples of the bias bench add about 2 core-minutes.
+`.ci/run` on a clean clone of commit 8a11df8 took 334 s on 8 cores on
+2026-12-22, and ended in SIGNOFF OPEN with every failure on the pending list.
+Its spec check took 330 s of wall time, most of it in the compression bench,
+whose 215 ns staircase with four and then two stages on is the longest run
+at each corner. The core-minutes of that run were not measured.
 
 ## Documents
 
