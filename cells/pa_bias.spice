@@ -3,15 +3,16 @@
 .subckt pa_bias vbn vbp vbd vdd vss
 
 * CTAT leg: I = Vgs(mc1) / rc, about 6.5 uA
-* mc1 is short and at minimum width, so its threshold moves with process the way rc
-* does. Its drain current comes from the PTAT mirror (mc4), not from cd, because a
+* mc1 is short, so its threshold moves with process, and four times the minimum
+* width, because at minimum width its mismatch alone spread the stage current by
+* -19% to +13% over 20 samples. Its drain current comes from the PTAT mirror (mc4), not from cd, because a
 * cd-fed load closes a positive loop through mc2 that oscillates.
 * mc2 is a common-source stage, not a follower, so no two Vgs are stacked at 1.62 V.
-xmc1 cy cx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
+xmc1 cy cx vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
++ ad=0.49 as=0.49 pd=3.9 ps=3.9
 xmc2 cd cy vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrc cx vss vss sky130_fd_pr__res_high_po_0p35 l=160
+xrc cx vss vss sky130_fd_pr__res_high_po_0p35 l=132
 xmc3 cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=0.6 ps=11.2
 xmc4 cy pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
