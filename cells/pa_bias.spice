@@ -3,9 +3,10 @@
 .subckt pa_bias vbn vbp vbd vdd vss
 
 * CTAT leg: I = Vgs(mc1) / rc, about 6.5 uA
-* mc1 is short, so its threshold moves with process, and four times the minimum
-* width, because at minimum width its mismatch alone spread the stage current by
-* -19% to +13% over 20 samples. Its drain current comes from the PTAT mirror (mc4), not from cd, because a
+* mc1 is short, so its threshold moves with process. It is four times the
+* minimum width, because at minimum width the stage current spread by -19% to
+* +13% over 20 mismatch samples, and by -8% to +9% at this width.
+* Its drain current comes from the PTAT mirror (mc4), not from cd, because a
 * cd-fed load closes a positive loop through mc2 that oscillates.
 * mc2 is a common-source stage, not a follower, so no two Vgs are stacked at 1.62 V.
 xmc1 cy cx vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1
