@@ -5,7 +5,7 @@ import numpy as np
 from bench.figures import emit, main, table
 
 # typical stage current: the tt result of this bench (signoff sim, tt corner)
-TYPICAL_MA = 5.166
+TYPICAL_MA = 5.39
 TAIL = 5e-9
 
 

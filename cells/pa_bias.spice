@@ -50,10 +50,11 @@ xsu_kick2 pb su2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 nf=1
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * sum into the NMOS master, about 40 uA: nearly all CTAT, with a small PTAT trim
-* that flattens the temperature slope left by mc1 running on PTAT current
+* that flattens the temperature slope left by mc1 running on PTAT current.
+* The trim is doubled to hold the stage current, and so the gain, at ss and 85 C.
 xsum_c sum cd vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6
 + ad=11.6 as=13.3 pd=4.6 ps=15.6
-xsum_p sum pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+xsum_p sum pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 xnm sum sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=0.6 ps=11.3
