@@ -6,7 +6,7 @@ push-pull stages and the combiner, and the budget that ties them together. It
 is meant for a colleague who picks the design up next, so it says where the
 budget closes and where it does not.
 
-Every figure comes from a run of the schematic at commit 14d0d06 (the circuit
+Every figure comes from a run of the schematic at commit f481bdb (the circuit
 is unchanged since), made with ``signoff sim``. A run is named as
 *bench, corner*. Benches in ``signoff/aegen.toml`` are the sign-off benches;
 ``stage`` and ``load`` live in ``design/aegen.toml``, which CI does not run.
@@ -63,7 +63,7 @@ real bias block, bond wires and bypasses, and steps the drive from 0.02 to
      - -0.06
      - -0.09
    * - rail droop at 0.8 V drive (mV)
-     - 65
+     - 64
      - 56
      - 78
    * - drains' common mode, small signal (V)
@@ -75,9 +75,9 @@ real bias block, bond wires and bypasses, and steps the drive from 0.02 to
      - 0.23
      - 0.16
    * - stage current at the 1 dB point (mA)
-     - 8.9
+     - 9.0
      - 7.8
-     - 6.7
+     - 6.8
 
 At saturation the drains swing from slightly below ground to the rail at every
 corner, so the knee target is met and the stage is limited by its load line,
@@ -97,7 +97,7 @@ bench), because with four stages on the stages no longer reach the rails at
 +6 dBm in. m = 0.32 gave 12.4 dBm and 1.27 dB. Those two runs were made in
 variant folders of the previous working session and are not in the project;
 the failures log records them. ``function_tt`` was met when the first cut
-landed, so we kept m = 0.28, where it holds (0.95 dB, function, tt). The
+landed, so we kept m = 0.28, where it holds (0.92 dB, function, tt). The
 price is P1dB, which is the open question of this design.
 
 Gate drive and the driver
@@ -114,12 +114,12 @@ driver's outputs.
      - ss_hot
      - run
    * - load per driver side, conductance (mS)
-     - 8.9
+     - 8.8
      - 12.3
      - load
    * - load per driver side, capacitance (pF)
      - 5.77
-     - 5.60
+     - 5.61
      - load
    * - coupling ratio, driver to NMOS gate
      - 0.83
@@ -134,19 +134,19 @@ driver's outputs.
      - 12.8
      - bias
    * - driver current at the chain's P1dB (mA)
-     - 25.1
-     - 25.7
+     - 24.0
+     - 25.8
      - compression
 
 At 2.4 GHz 5.77 pF is 87 mS, so abs(Y) is about 87.5 mS a side. The stages
 alone compress at an NMOS gate amplitude of 0.27 V at tt, which with a
 coupling ratio of 0.83 needs 0.32 V at the driver's drains and about 28 mA of
 peak current a side, 1.9 pC a side per cycle. The driver's average current at
-the chain's P1dB is 12.5 mA a side, so its swing bound is 12.5 mA / 87.5 mS =
-0.14 V, 0.45 of the swing needed against the plan's 1.2. The driver's upswing
+the chain's P1dB is 12.0 mA a side, so its swing bound is 12.0 mA / 87.5 mS =
+0.14 V, 0.43 of the swing needed against the plan's 1.2. The driver's upswing
 is the weak half: it is pulled up only by the 150 ohm load half and the
 keeper, whose current does not follow the envelope. This is why the whole
-chain compresses at 11.5 dBm at tt (compression, tt) while the stages alone
+chain compresses at 11.2 dBm at tt (compression, tt) while the stages alone
 reach 14.2 dBm. The coupling ratio is also short of the plan's 0.9: the gate
 nodes carry the switch, precharge and feedback devices as well as the gates.
 
@@ -175,15 +175,15 @@ From the bias bench at tt, with every stage on and no RF:
 =============================== =========== ==========
 block                           budget (mA) tt (mA)
 =============================== =========== ==========
-four stages                     8           20.6
+four stages                     8           21.6
 driver                          26          14.6
-bias generator                  1.5         2.3
-total (at most 40)              40          37.5
+bias generator                  1.5         2.4
+total (at most 40)              40          38.6
 =============================== =========== ==========
 
-The stages take 5.14 mA each, well over the plan's 2 mA, and the driver less
+The stages take 5.39 mA each, well over the plan's 2 mA, and the driver less
 than its share. At ff the driver's PTAT bias raises it to 18.0 mA (ff_cold)
-and 24.9 mA (ff_hot), and the total to 42.1 and 48.0 mA (bias, ff_cold and
+and 24.9 mA (ff_hot), and the total to 44.2 and 49.8 mA (bias, ff_cold and
 ff_hot). The specification bounds the total at tt only, so the row is met,
 but a transceiver budget will see the fast corners' figure.
 

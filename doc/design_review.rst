@@ -7,7 +7,7 @@ added four cases. After the first cut a third round revised the budgets
 round were each reviewed by hand before they were built. Each row gives the
 failing case, its severity, the fix that went in (or the reason for none) and
 the run that covers it. "Run exists" says whether that run is in the project
-now. Runs are ``signoff sim`` runs of the schematic at commit 14d0d06, named
+now. Runs are ``signoff sim`` runs of the schematic at commit f481bdb, named
 *bench, corner*; ``stage`` and ``load`` are in ``design/aegen.toml``.
 
 Findings of the first review
@@ -135,10 +135,10 @@ Third round: the budgets revised after the first cut
      - serious
      - The driver is class AB with a common-mode keeper. Its idle current
        (14.6 mA at tt) sits in the quiescent table, but its bias does not
-       follow the envelope, and its swing bound is 0.45 of what the stages
+       follow the envelope, and its swing bound is 0.43 of what the stages
        need. Open, with ``p1db``.
-     - compression, every corner: driver current at P1dB 25.1 mA at tt,
-       12.6 to 29.3 mA over the corners, NMOS gate swing 0.36 V peak to peak
+     - compression, every corner: driver current at P1dB 24.0 mA at tt,
+       12.6 to 27.8 mA over the corners, NMOS gate swing 0.34 V peak to peak
        at tt; ringdown prints the rails and drains' common mode after RF
        removal
      - yes
@@ -159,8 +159,8 @@ Third round: the budgets revised after the first cut
      - The NMOS gate stays on ``vbn`` when the stage is off, so it moves no
        charge, and the PMOS gate no longer uses ``vbp``. An off stage shorts
        its primary with its own 160 um NMOS.
-     - enable, every corner (row ``enable_recovery``): ``vbn`` moves -6 to
-       -25 mV, ``vbp`` under 1 mV; recovery 44 to 48 ns against 40 ns,
+     - enable, every corner (row ``enable_recovery``): ``vbn`` moves -5 to
+       -25 mV, ``vbp`` under 1 mV; recovery 41 to 48 ns against 40 ns,
        open, because of the drains' common mode
      - yes
    * - 12. A fast gate-bias RC loads the driver.
@@ -168,7 +168,7 @@ Third round: the budgets revised after the first cut
      - The NMOS gate resistor is 2 kohm and the PMOS self-bias 11 kohm, so
        no gate node is held by a low resistance, and the enable transient is
        handled by the precharge.
-     - load, tt: 8.9 mS and 5.77 pF a driver side at 2.4 GHz (12.3 mS at
+     - load, tt: 8.8 mS and 5.77 pF a driver side at 2.4 GHz (12.3 mS at
        ss_hot)
      - yes
    * - 13. Losses with stages off can put the 6 dB back-off point out of
@@ -200,8 +200,8 @@ findings were numbered on their own and are listed here as L1 to L9.
    * - L1. The quiescent budget is tight once the stages grow.
      - moderate
      - Stage and driver currents set from the tt run.
-     - bias, every corner: 37.5 mA at tt (the row is judged at tt, met),
-       42.1 and 48.0 mA at ff_cold and ff_hot
+     - bias, every corner: 38.6 mA at tt (the row is judged at tt, met),
+       44.2 and 49.8 mA at ff_cold and ff_hot
      - yes
    * - L2. m = 0.37 leaves the saturated output short at ss.
      - serious
@@ -212,7 +212,7 @@ findings were numbered on their own and are listed here as L1 to L9.
    * - L3. The line drivers need compensation.
      - serious
      - Feeder gate capacitors as the dominant pole.
-     - bias_loop, every corner: 53 to 71 degrees
+     - bias_loop, every corner: 53 to 60 degrees
      - yes
    * - L4. A common-mode loop on the stage drains has little margin.
      - moderate
@@ -234,7 +234,7 @@ findings were numbered on their own and are listed here as L1 to L9.
    * - L7. The gain row fails at ss_hot.
      - serious
      - Neutralisation and bias reset. 12.32 dB at ss_hot.
-     - sparam, every corner: 12.32 to 17.46 dB, K at least 3.6
+     - sparam, every corner: 12.32 to 17.83 dB, K at least 3.4
      - yes
    * - L8. The coupling ratio is about 0.8, and the dummy load should be
        about 1.6 pF a side.
@@ -270,7 +270,7 @@ here are the project's.
        drains' level: -19.6% at ss_cold, +28% at ff_hot.
      - high
      - The NMOS replica's drain follows ``vbp``.
-     - bias, every corner: -4.1% to +6.4% (met)
+     - bias, every corner: -8.8% to +10.3% (met)
      - yes
    * - 15. The drains sit at 40% of the rail at ss_cold and 68% at ff_hot,
        so one device clips early.
@@ -285,13 +285,13 @@ here are the project's.
        drains to a rail when RF comes or goes.
      - high
      - None yet. Open with ``settle_rails`` and ``enable_recovery``.
-     - enable and ringdown, every corner: recovery 44 to 48 ns, rails 25 ns
+     - enable and ringdown, every corner: recovery 41 to 48 ns, rails 25 ns
        (the record)
      - yes
    * - 17. After RF removal the output stays above 1 mV for 11 to 16 ns.
      - high
      - None yet. Open with ``settle_rf_off``.
-     - ringdown, tt: 11.07 ns
+     - ringdown, tt: 11.13 ns
      - yes
    * - 18. The precharge pulse is too short at ss_cold and overshoots at
        ff_hot, and one ladder node is left at the supply.
@@ -302,14 +302,14 @@ here are the project's.
      - yes
    * - 19. The quiescent total at tt is 40.65 mA.
      - moderate
-     - Fixed with 14: 37.5 mA at tt.
+     - Fixed with 14: 38.6 mA at tt, after the later PTAT trim.
      - bias, tt
      - yes
    * - 20. The feedback ladder loads each primary with about 5.7 kohm.
      - moderate
      - The ladder halves were raised to 5.5 kohm, which halves the loss and
        slows the loop.
-     - compression, tt: drain efficiency 23.7% at P1dB
+     - compression, tt: drain efficiency 22.1% at P1dB
      - yes
    * - 21. No bench shows the stage's own loop stable.
      - moderate
@@ -319,7 +319,7 @@ here are the project's.
    * - 22. An off stage draws 96 uA at ff_hot, near the 0.1 mA row.
      - moderate
      - None. Most of it is the output PMOS's own leakage.
-     - function, ff_hot: 0.056 mA at full drive
+     - function, ff_hot: 0.057 mA at full drive
      - yes
    * - 23. Each corner relies on one half of the low-Vt switch, and layout
        needs the low-Vt implant.
@@ -330,9 +330,11 @@ here are the project's.
    * - 24. Mismatch between halves is harmless, but the shared replica
        spreads the stages by about -19% to +16%.
      - low
-     - Doubling the NMOS replica did not move it (bias, tt, 20 samples,
-       variant). Open.
-     - bias, tt, 20 samples: -18.7% to +12.7%, one sample outside
+     - Doubling the NMOS replica did not move it (variant). Widening the
+       CTAT device four times did, and its PTAT trim was doubled to keep
+       the gain at ss_hot.
+     - bias, tt, 20 samples: -7.9% to +10.5% (met); before the change
+       -18.7% to +12.7% (commit 14d0d06)
      - yes
    * - 25. The ring-down bench removes RF before the new loop settles, and
        judges against the record's last 1 ns.

@@ -6,7 +6,8 @@ the fix that went in, or the attempts made where the row is still open.
 Figures name the bench and corner that showed them. The entries from
 "P1dB of the drive chain" on are from the drive-chain round. Their runs were
 made with ``signoff sim`` on the schematic, one bench at one corner, at
-commit 14d0d06 unless an entry says otherwise. Runs marked "variant" were
+commit 14d0d06 unless an entry says otherwise, and the last bias changes
+(commit f481bdb) are in their own entry. Runs marked "variant" were
 made in a copy of the project with the change named, and are not kept.
 
 Back-off steps compressed at full drive
@@ -94,7 +95,7 @@ row is open.
    1.8 to 1.9 dB at tt (function), which broke ``function_tt``. Rejected.
 2. The same at m = 0.32 (variant): 12.4 dBm at tt, 13.2 dBm at ss_hot, steps
    1.27 dB at tt. Rejected.
-3. m = 0.28 with the self-biased stage (this commit): 11.5 dBm at tt, 11.5 at
+3. m = 0.28 with the self-biased stage (commit 14d0d06): 11.5 dBm at tt, 11.5 at
    ss_hot, 6.1 at ss_cold, 3.9 at ff_cold and 8.6 at ff_hot (compression).
 
 The stages alone compress at 14.2, 12.7 and 11.2 dBm at tt, ss_hot and
@@ -115,7 +116,7 @@ is open after three attempts.
 
 1. Larger stage and driver at m = 0.28 (variant, earlier session): 0.95 dB at
    tt, 1.65 dB at ff_hot.
-2. The self-biased stage (this commit): 0.95 at tt, 1.02 at ss_cold, 1.15 at
+2. The self-biased stage (commit 14d0d06): 0.95 at tt, 1.02 at ss_cold, 1.15 at
    ss_hot, 0.86 at ff_cold and 1.40 dB at ff_hot (function).
 3. The self-bias resistors at 2.9 kohm a half instead of 5.5 kohm (variant):
    1.32 dB at ss_hot. Rejected.
@@ -159,8 +160,9 @@ and +29.8% at ff_hot (bias, commit 179a1ea). The replica's drain now follows
 Quiescent total at the fast corners
 -----------------------------------
 
-The quiescent total reads 37.5 mA at tt, where the specification bounds it,
-but 42.1 mA at ff_cold and 48.0 mA at ff_hot (bias), because the driver's bias
+The quiescent total read 37.5 mA at tt, where the specification bounds it,
+but 42.1 mA at ff_cold and 48.0 mA at ff_hot (bias, commit 14d0d06; 38.6, 44.2
+and 49.8 mA at f481bdb), because the driver's bias
 is taken from the PTAT leg and rises to 18.0 and 24.9 mA there. Taking the
 driver's bias from the flat master instead (variant) brought ff_hot to
 43.7 mA but dropped the gain at ss_hot to 11.61 dB (sparam). Rejected. The
@@ -177,7 +179,7 @@ Enable recovery and the drains' common mode
 2. Self-biased PMOS with 2.9 kohm halves (variant): 47.8 ns at ss_cold. The
    stages already on recovered in 16 ns, the enabled stage's common mode did
    not settle within 20 mV of stage 1's.
-3. 5.5 kohm halves and a 48 um low-Vt precharge switch (this commit): 47.8 ns
+3. 5.5 kohm halves and a 48 um low-Vt precharge switch (commit 14d0d06): 47.8 ns
    at tt, ss_cold and ss_hot, 44.2 ns at ff_cold (enable). ``vbn`` now moves
    6 to 25 mV, against 120 mV expected for the first cut, and ``vbp`` under
    1 mV, but ``vbn`` still leaves its 2 mV band for most of the run.
@@ -191,9 +193,9 @@ both gates as common mode.
 RF removal leaves a slow bump at the output
 -------------------------------------------
 
-``settle_rf_off`` was 3.5 ns at tt in the first cut and is 11.07 ns now
-(ringdown, tt). The output does not ring: it carries a baseband bump of
-1.07 mV peak 7 to 10 ns after RF is removed, the drains' common mode settling
+``settle_rf_off`` was 3.5 ns at tt in the first cut and is 11.07 ns at commit
+14d0d06 and 11.13 ns at f481bdb (ringdown, tt). The output does not ring:
+it carries a baseband bump of 1.07 mV peak 7 to 10 ns after RF is removed, the drains' common mode settling
 through the transformers' interwinding capacitance. Faster self-bias halves of
 2.9 kohm made it 11.92 ns (ringdown, tt, variant). Open.
 
@@ -209,10 +211,27 @@ which fails its row.
 Stage current spread with mismatch
 ----------------------------------
 
-With 20 mismatch samples at tt one sample reads -18.7% (bias, tt, 20 samples),
-against -8.2% to +10.4% for the first cut. The crossings of process against
-passives also move the stage current by +34.6% (ss, cold, res and cap low) and
--25.2% (ff, hot, res and cap high), see the crossings record. Both are open.
+With 20 mismatch samples at tt one sample read -18.7% (-18.7% to +12.7%,
+bias, tt, 20 samples, commit 14d0d06), against -8.2% to +10.4% for the first
+cut. Two attempts:
+
+1. The NMOS replica doubled, with its source current (variant): -18.6% to
+   +11.9%, no change.
+2. The CTAT device ``mc1`` four times wider (0.42 to 1.68 um), its resistor
+   trimmed from 160 to 132 um for the same typical current (variant, then
+   commit fb635c0): -8.1% to +9.2%, met. But the stage current at ss_hot fell
+   to 9.9% under tt and the gain there to 11.91 dB (sparam, ss_hot), under the
+   12 dB row.
+
+The PTAT trim into the master (``xsum_p``) was then doubled, which lifts the
+hot corners (commit f481bdb): the spread is -7.9% to +10.5% (bias, tt,
+20 samples), the corners read -8.8% (ss_hot) to +10.3% (ff_cold) against the
+new typical of 5.39 mA, and the gain at ss_hot is back at 12.32 dB. Both rows
+are met. The quiescent total at tt rose to 38.6 mA (bias, tt).
+
+The crossings of process against passives still move the stage current by
++29.7% (ss, cold, res and cap low) and -22.1% (ff, hot, res and cap high), see
+the crossings record. That is open.
 
 The planted de-Q short is not caught
 ------------------------------------
@@ -237,7 +256,8 @@ NMOS loop tail out of saturation at ss_cold
 Referring the NMOS replica's drain to ``vbp`` put the NMOS loop amplifier's
 inputs at ``vbp``, which is 0.61 V at ss_cold and 1.44 V at ff_hot. An
 operating-point run of the bias deck (scratch, commit 14d0d06) shows the
-amplifier's tail at 36 mV at ss_cold against a Vdsat of 118 mV, so the tail
+amplifier's tail at 36 mV at ss_cold against a Vdsat of 118 mV (35 mV against
+119 mV at f481bdb), so the tail
 is in triode there, although the loop still holds the stage current
 (-2.2%, bias, ss_cold) with 71 degrees of margin (bias_loop, ss_cold). Three
 attempts, none kept:

@@ -35,33 +35,33 @@ figures are in `measure/`, with tests in `tests/`.
 
 Schematic figures (no layout yet) from `signoff sim signoff/aegen.toml BENCH
 --corner CORNER --samples 0`, one bench at one corner, run on 2026-12-22 at
-commit 14d0d06, whose circuit is the one committed here. The mismatch row is
+commit f481bdb, whose circuit is the one committed here. The mismatch row is
 the bias bench with `--samples 20` at tt. Rows marked open stand in
 `signoff/pending` with their reasons. The CI run's own figures are in its log
 (`build/signoff/aegen/report.json`), and agree with the table where both exist.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
-| function_tt, back-off step error (dB) | at most 1 | 0.95 | | | | | met |
-| function (dB) | at most 1 | 0.95 | 1.02 | 1.15 | 0.86 | 1.40 | open |
-| p1db (dBm) | at least 14 | 11.5 | 6.1 | 11.5 | 3.9 | 8.6 | open |
-| de_p1db (%) | at least 25 | 23.7 | 11.8 | 26.8 | 8.3 | 12.5 | open |
-| de_backoff (%) | at least 18 | 13.1 | 8.5 | 15.2 | 4.6 | 7.3 | open |
-| gain, S21 at 2.4 GHz (dB) | at least 12 | 13.60 | 14.26 | 12.32 | 17.46 | 13.98 | met |
-| stability_k | at least 1 | 12.5 | 3.58 | 5.28 | 14.4 | 19.9 | met |
+| function_tt, back-off step error (dB) | at most 1 | 0.92 | | | | | met |
+| function (dB) | at most 1 | 0.92 | 1.01 | 1.16 | 0.83 | 1.34 | open |
+| p1db (dBm) | at least 14 | 11.2 | 6.1 | 11.5 | 3.9 | 7.2 | open |
+| de_p1db (%) | at least 25 | 22.1 | 11.8 | 26.9 | 8.0 | 9.4 | open |
+| de_backoff (%) | at least 18 | 12.1 | 8.5 | 15.2 | 4.3 | 6.3 | open |
+| gain, S21 at 2.4 GHz (dB) | at least 12 | 13.92 | 14.41 | 12.32 | 17.83 | 14.34 | met |
+| stability_k | at least 1 | 12.1 | 3.45 | 5.25 | 14.2 | 19.6 | met |
 | stability_delta | at most 1 | 0.865 | 0.873 | 0.868 | 0.857 | 0.853 | met |
 | settle_enable (ns) | at most 10 | 5.7 | 8.4 | 8.1 | 4.1 | 4.6 | met |
-| settle_rf_off (ns) | at most 10 | 11.07 | 1.40 | 1.46 | 7.64 | 4.86 | open |
-| iq_low and iq_high (%) | within 15 | 0.0 | -2.2 | -4.1 | 6.4 | 3.4 | met |
-| iq mismatch, 20 seeds at tt (%) | within 15 | -18.7 to 12.7 | | | | | open |
-| iq_total (mA), judged at tt | at most 40 | 37.5 | 31.5 | 34.9 | 42.1 | 48.0 | met |
-| startup (us) | at most 20 | 8.4 | 10.1 | 8.9 | 7.9 | 7.0 | met |
-| bias_loop (deg) | at least 45 | 59.3 | 57.2 | 53.4 | 59.3 | 53.1 | met |
+| settle_rf_off (ns) | at most 10 | 11.13 | 1.39 | 1.46 | 7.66 | 5.10 | open |
+| iq_low and iq_high (%) | within 15 | 0.0 | -4.7 | -8.8 | 10.3 | 6.2 | met |
+| iq mismatch, 20 seeds at tt (%) | within 15 | -7.9 to 10.5 | | | | | met |
+| iq_total (mA), judged at tt | at most 40 | 38.6 | 32.0 | 34.8 | 44.2 | 49.8 | met |
+| startup (us) | at most 20 | 8.3 | 10.1 | 9.0 | 7.9 | 6.9 | met |
+| bias_loop (deg) | at least 45 | 59.3 | 58.2 | 53.5 | 60.4 | 54.3 | met |
 
 The typical stage current in the iq rows is the tt result of the bias bench,
-5.139 mA a stage, set in `bench/bias.py`. Drain efficiency with the driver
-included is printed by the compression bench as `de_driver_p1db_pct` (13.4%
-at tt), because the driver draws 25 mA at P1dB, which the specification's
+5.39 mA a stage, set in `bench/bias.py`. Drain efficiency with the driver
+included is printed by the compression bench as `de_driver_p1db_pct` (12.8%
+at tt), because the driver draws 24 mA at P1dB, which the specification's
 drain efficiency leaves out.
 
 Our own rows, in `signoff/aegen.toml`:
@@ -69,11 +69,11 @@ Our own rows, in `signoff/aegen.toml`:
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
 | settle_rails (ns) | at most 10 | 25 | 25 | 25 | 25 | 25 | open (25 ns is the record) |
-| enable_recovery (ns) | at most 40 | 47.8 | 47.8 | 47.8 | 44.2 | 47.8 | open |
-| rail_peak (ohm) | at most 35 | 21.0 | 18.3 | 22.4 | 17.0 | 22.8 | met |
+| enable_recovery (ns) | at most 40 | 47.8 | 47.8 | 47.8 | 41.4 | 47.8 | open |
+| rail_peak (ohm) | at most 35 | 20.4 | 18.1 | 22.4 | 16.2 | 21.9 | met |
 | iq_backoff (%) | within 15 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | met |
-| startup_enables_low (us) | at most 20 | 0.008 | 0.023 | 0.006 | 0.026 | 0.031 | met |
-| off_stage_rail (mA) | at most 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.056 | met |
+| startup_enables_low (us) | at most 20 | 0.010 | 0.024 | 0.006 | 0.035 | 0.034 | met |
+| off_stage_rail (mA) | at most 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.057 | met |
 | combiner_loss (dB) | at most 1.3 | 1.21 | | | | | met |
 
 The crossings of process against passives are recorded in
