@@ -95,9 +95,9 @@ make test     # measurement tests, then signoff run on every configuration in si
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 8a11df8 took 334 s on 8 cores on
+`.ci/run` on a clean clone of commit fc65ad7 took 315 s on 8 cores on
 2026-12-22, and ended in SIGNOFF OPEN with every failure on the pending list.
-Its spec check took 330 s of wall time, most of it in the compression bench,
+Its spec check took 313 s of wall time, most of it in the compression bench,
 whose 215 ns staircase with four and then two stages on is the longest run
 at each corner. The core-minutes of that run were not measured.
 
