@@ -64,7 +64,10 @@ xcfb2 fb_gate vdd_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfb2 fb_gate gp vss_pa sky130_fd_pr__res_high_po_0p35 l=4.6
 
 * precharge: the PMOS gate tied to its own drain for the pulse, while sw_out
-* is held at ground so the coupling caps' charge does not return later
+* is held at ground so the coupling caps' charge does not return later.
+* The 80 um PMOS moves the 12 pF gate node down from vdd_pa and turns off near
+* mid-rail, where the 48 um low-Vt NMOS takes over. At ss_cold the pulse still
+* ends short of the final Vsg (design review finding 18).
 xpcsw sw_out pre vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 + ad=5.8 as=7.5 pd=2.3 ps=13
 xpcp_n out pre gp vss_pa sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12
