@@ -1,14 +1,20 @@
 # Aegen: 2.4 GHz class-AB power-amplifier driver on SKY130
 
 PYTHON ?= python3
+# the layout scripts need the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG := signoff/aegen.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := function compression sparam bias
 
-.PHONY: all test unit signoff corners clean
+DRAWN := pa_stage pa_bias
+GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
+
+.PHONY: all test unit signoff layout extract plots corners clean
 
 # whole amplifier at typical, with its results table
-all:
+all: extract
 	@for bench in $(MAIN_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -19,11 +25,33 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
+	done
+
+# the drawn core, written into build/ only
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/primitives.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) $< $@
+
+# Magic's extraction with each transistor's fingers merged, which the
+# configurations simulate in place of the schematics
+extract: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds layout/merge.py cells/%.spice
+	@mkdir -p build/merged
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
+# the layout pictures in doc/, committed with this target as their generator
+plots: layout
+	@for cell in $(DRAWN); do \
+		$(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
 clean:

@@ -4,8 +4,8 @@ import numpy as np
 
 from bench.figures import emit, main, table
 
-# typical stage current: the tt result of this bench (signoff sim, tt corner)
-TYPICAL_MA = 5.39
+# typical stage current: the tt result of this bench with the extracted core
+TYPICAL_MA = 5.03
 TAIL = 5e-9
 
 

@@ -1,12 +1,49 @@
-"""Phase margins of the two replica loops, from the bias_loop bench."""
+"""Phase margins of the two replica loops of pa_bias, in the whole amplifier."""
 
-from bench.figures import emit, main, table
+import os
+import subprocess
+from pathlib import Path
+
+from bench.figures import emit, main, run_dir, table
 from measure.loop import phase_margin
+from measure.netlist import open_gate
+from measure.waves import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# replica drain and the loop amplifier output that it steers
+LOOPS = {"n": ("dn", "fn"), "p": ("dp", "fp")}
+
+
+def build_deck(folder):
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    for side, (drain, amplifier) in LOOPS.items():
+        netlist = open_gate(netlist, "pa_bias", drain, amplifier, f"vprobe_{side}")
+    (folder / "cells_open.spice").write_text(netlist)
+
+    template = (ROOT / "bench" / "bias_loop.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = template.split("\n", 1)
+    header = os.environ["SIGNOFF_HEADER"]
+    deck = f"{title}\n.include {header}\n.include cells_open.spice\n{body}"
+    (folder / "bias_loop_run.sp").write_text(deck)
+
+
+def simulate(folder):
+    result = subprocess.run(["ngspice", "-b", "bias_loop_run.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=900)
+    (folder / "bias_loop_run.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed: {errors[:3] or result.returncode}")
 
 
 def figures():
+    folder = run_dir()
+    build_deck(folder)
+    simulate(folder)
     margins = []
-    for side in ("n", "p"):
+    for side in LOOPS:
         data = table(f"bias_loop_{side}.txt")
         pm, ugf = phase_margin(data["frequency"], data[f"loop_{side}"])
         emit(f"pm_vb{side}_deg", pm)

@@ -1,8 +1,9 @@
 * Aegen bias loops: return ratio of the vbn and vbp loops in pa_bias
 * A unit AC voltage is injected at each loop's probe in turn, in the whole
 * amplifier with all four stages on, so the lines carry their real loads.
-* The probe sits at the amplifier's gate input, whose impedance is far above
-* the replica drain's, so the voltage-injection ratio is the loop gain.
+* bench/bias_loop.py places each probe at its loop amplifier's gate input,
+* whose impedance is far above the replica drain's, so the voltage-injection
+* ratio is the loop gain.
 .include $ROOT/bench/package.spice
 .include $ROOT/cells/aegen_pa.spice
 venv rf_env 0 0

@@ -83,17 +83,13 @@ xrep_p dp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24
 xsnk_p dp sum vss vss sky130_fd_pr__nfet_01v8 w=105 l=1 nf=21
 + ad=8.7 as=10.4 pd=3.5 ps=14.1
 
-* loop break points: zero-volt probes where the bias_loop bench injects
-vprobe_n dn_sense dn 0
-vprobe_p dp_sense dp 0
-
 * loop amplifiers, 10 uA tails: each output steers its line's feeder
 * Wide input pairs run in weak inversion, to keep the tails saturated at 1.62 V and -40 C.
 xta_n tn sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.6 ps=4.6
 xina_n an_l vbp tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
-xinb_n fn dn_sense tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
+xinb_n fn dn tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 xlda_n an_l an_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -104,7 +100,7 @@ xta_p tp sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.6 ps=4.6
 xina_p ap_l mid tp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
-xinb_p fp dp_sense tp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
+xinb_p fp dp tp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 xlda_p ap_l ap_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -129,7 +125,11 @@ xfeed_p vbp fp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 xline_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64
 + ad=46.4 as=48.1 pd=18.6 ps=29.2
+* feeder gate compensation, 3.6 pF. With the layout's wiring the vbp loop
+* kept only 35 degrees at tt on half of this, so the second cap halves its
+* crossover.
 xcfp fp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcfp2 fp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * line decoupling, 20 pF each
 xcbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

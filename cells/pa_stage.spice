@@ -88,11 +88,6 @@ xmp1 out gp vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96
 + ad=69.6 as=71.3 pd=27.8 ps=38.4
 xmp2 out gp vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96
 + ad=69.6 as=71.3 pd=27.8 ps=38.4
-
-* wire estimates
-cw_out out vss_pa 80f
-cw_gn gn vss_pa 20f
-cw_gp gp vss_pa 50f
 .ends
 
 .subckt pa_stage drv_p drv_n out_p out_n en vbn vdd_pa vss_pa

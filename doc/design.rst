@@ -6,8 +6,9 @@ push-pull stages and the combiner, and the budget that ties them together. It
 is meant for a colleague who picks the design up next, so it says where the
 budget closes and where it does not.
 
-Every figure comes from a run of the schematic at commit f481bdb (the circuit
-is unchanged since), made with ``signoff sim``. A run is named as
+Every figure up to the drawn core comes from a run of the schematic at
+commit f481bdb, made with ``signoff sim``, before the stage and bias were
+drawn. A run is named as
 *bench, corner*. Benches in ``signoff/aegen.toml`` are the sign-off benches;
 ``stage`` and ``load`` live in ``design/aegen.toml``, which CI does not run.
 For example, "stage, ss_cold" is::
@@ -198,3 +199,156 @@ driver that pulls up as hard as it pulls down (a complementary or tuned
 driver), and a common-mode loop that centres the stage drains at mid-rail and
 settles faster than the self-bias, which takes tens of ns (enable bench). Both
 are changes to the plan and need a review before they are built.
+
+Drawn core
+==========
+
+One stage and the bias generator are drawn by ``layout/pa_stage.py`` and
+``layout/pa_bias.py``, which write their GDS into ``build/gds`` (``make
+layout``). Both are short klayout.db scripts built on a few kit shapes in
+``layout/primitives.py`` (a multi-finger transistor with its tap, a MIM, a
+res_high_po_0p35 and via stacks). Every figure in this part comes from the
+extracted netlists at the commit that adds them, with ``signoff sim`` runs
+named as above, unless it says "schematic", which means commit f481bdb.
+
+Floorplan
+---------
+
+``pa_stage`` is 649 x 176 um. The two halves are mirror images about the
+vertical centre line, so the primary sees a balanced pair. From each outer
+edge inwards: the input coupling MIMs (11 of 30 x 30 um plus the dummy pair),
+a column with the series switch, the dummy and precharge switches and their
+resistors, the gate coupling MIMs with the feedback filter caps, the output
+devices (the NMOS at the bottom, the two PMOS arrays at the top), a column of
+small devices (precharge pair, feedback switch pair, clamp, feedback
+resistors), and the met4 out bus. The primary short and the four
+neutralisation caps sit on the centre line, and the enable logic below it.
+``vss_pa`` runs along the bottom edge on met3 and met4, and ``vdd_pa`` along
+the top edge on met3 and met4.
+
+``pa_bias`` is 294 x 171 um. Its decoupling and compensation MIMs fill the
+left part, a met3 rail column and one met3 trunk per shared net follow, and
+the devices sit in rows on the right, resistors at the bottom, then two NMOS
+rows and four PMOS rows. The three replicas (``xrep_n``, ``xrep_d`` and
+``xrep_p``) sit at the right end of their rows, on the edge that faces the
+stages, with the ``vbn``, ``vbd`` and ``vbp`` pins beside them. The loop
+amplifiers' input pairs and the mirror pairs are placed side by side in the
+same orientation.
+
+Output devices, gate resistance and straps
+------------------------------------------
+
+The output devices use 5 um fingers, the finger width of the replicas in
+``pa_bias``: 64 for the NMOS and two arrays of 96 for the PMOS, each array
+with a shorted dummy finger at both ends. The replicas have the same dummies.
+Each gate finger is contacted at its top end only, to a poly bar that is
+strapped to met1 along its whole length.
+
+With 48.2 ohm/sq poly (the kit's Magic extraction rules), a 5 x 0.15 um
+finger is 1.61 kohm end to end, or 536 ohm as seen from its contacted end
+(one third of it, for a distributed gate). The NMOS's 64 fingers in parallel
+give 8.4 ohm and the PMOS's 192 give 2.8 ohm. With about 0.5 pF and 1.5 pF
+of gate capacitance, both gates have a time constant near 4 ps, a pole near
+38 GHz, above the 20 GHz to which the stability rows are judged. The
+extraction is capacitance only, so the sparam runs do not hold this
+resistance. A series gate resistance adds loss to the input, which raises K
+rather than lowering it.
+
+The straps were sized from the current at full drive. The compression bench
+at tt reaches 14.6 dBm with four stages on (``pout_top_k4_dbm``), 7.2 mW a
+stage, which into the 159 ohm primary is a 9.5 mA fundamental. A class-B
+half-wave device current with that fundamental peaks at about 19 mA, with
+9.5 mA rms and 6 mA average. The kit's technology LEF for the
+sky130_fd_sc_hd library gives, at 90 C junction, 2.8 mA/um average and
+6.1 mA/um rms on met2, and 6.8 and 14.9 mA/um on met3 and met4.
+
+============================== =========== ============= =============
+strap                          width (um)  limit (mA)    need (mA)
+============================== =========== ============= =============
+NMOS drain exit, met2          4.4         26.8 rms      9.5 rms
+PMOS drain exit, met2 (each)   1.9         11.6 rms      4.8 rms
+source straps, met2            1.9         5.3 average   3.0 average
+out bus, met4                  6.0         89 rms        9.5 rms
+============================== =========== ============= =============
+
+The PMOS is two arrays, so each exit carries half of its current, and the
+source straps leave through three or four met3 risers along their length.
+
+Extraction
+----------
+
+``signoff`` extracts with Magic, which gives one device a gate finger: 716
+transistors for the stage and 279 for the bias generator, about 3,100 in the
+whole amplifier against 210 on the schematic. A compression run of the
+schematic with its devices split into single fingers in that way (a variant,
+no wiring) took 30 minutes at tt, against 4 minutes for the schematic.
+``layout/merge.py`` therefore joins the fingers that share model, nodes,
+width and length into one device with the schematic's total width, nf and
+total junction areas, and leaves every parasitic capacitor as it is (``make
+extract``). Both configurations name the merged netlists as ``extracted``,
+so ``signoff`` checks them against the schematic and against its own
+extraction's capacitance before it simulates them. The compression run at
+tt then took 4 min 42 s against 3 min 56 s on the schematic.
+
+The extraction adds 6.7 pF of wiring capacitance to the stage and 3.7 pF to
+the bias generator. The largest parts on the stage are the MIM bottom plates
+(``sw_in`` to ``vss_pa`` 153 fF, the gate nodes to the rails 66 and 163 fF
+a side), the gate to drain coupling along the output fingers (``gp_p`` to
+``out_p`` 55 fF, ``gn_p`` to ``out_p`` 12 fF), and the drains to the rails
+through the finger strips (``out_p`` to ``vdd_pa`` 209 fF, to ``vss_pa``
+116 fF).
+
+What moved
+----------
+
+The worst figures over the five corners, schematic against extracted, are
+below. Every row was run again with the extracted stage and bias; rows that
+did not move by more than a few percent are left out.
+
+==================================== =============== ===============
+row (limit)                          schematic       extracted
+==================================== =============== ===============
+gain, dB (at least 12)               12.32 ss_hot    7.88 ss_hot
+function, dB (at most 1)             1.34 ff_hot     2.54 ff_hot
+function_tt, dB (at most 1)          0.92            1.59
+p1db, dBm (at least 14)              3.9 ff_cold     0.09 ss_hot
+de_p1db, % (at least 25)             8.0 ff_cold     3.4 ss_hot
+de_backoff, % (at least 18)          4.3 ff_cold     2.9 ss_hot
+settle_enable, ns (at most 10)       8.4 ss_cold     10.93 ss_cold
+settle_rf_off, ns (at most 10)       11.13 tt        5.54 ff_cold
+bias_loop, degrees (at least 45)     53.5 ss_hot     48.9 ff_hot
+stability_k (at least 1)             3.45 ss_cold    38.1 ss_cold
+typical stage current, mA            5.39            5.03
+==================================== =============== ===============
+
+The gain falls by 3.9 dB at tt (sparam, tt: 13.92 to 10.03 dB). The load
+bench shows why: the four stages now load each driver output with 15.4 mS
+and 8.17 pF, against 8.8 mS and 5.77 pF on the schematic, and the coupling
+ratio to the gates falls from 0.83 to 0.79 (load, tt). The driver is a
+current source into a mostly capacitive load at 2.4 GHz, so its swing falls
+by the ratio of the admittances, 3.0 dB, and the coupling costs another
+0.5 dB. The added load is the wiring listed above, seen through the coupling
+caps: the MIM bottom plates and the gate to drain coupling, which the stage's
+voltage gain multiplies. Removing, in a copy of the merged netlist, the
+capacitors of the gate nodes gave 12.31 dB at tt, and those of the drains
+11.37 dB (variants, sparam, tt). Enlarging the neutralisation caps to cancel
+the extra gate to drain coupling and retuning the primary for the extra drain
+capacitance gave only 10.81 dB (variant), so we did not build it. The lever
+is the one the drive chain already lacks, a driver that can drive a larger
+capacitive load.
+
+The rows that follow the gain (function, p1db and the two efficiencies) fall
+with it. K rises because the stages have less gain and more loss. The
+settling after enabling all four stages lengthens at ss to 10.7 and 10.93 ns,
+and the ring-down after RF removal shortens to at most 5.54 ns, so that row
+is now met.
+
+The vbp loop lost its margin on the first extraction (bias_loop, tt: 34.7
+degrees, 26.0 at ss_cold). Removing the capacitors of single nets in a copy
+of the netlist pointed at the loop amplifier's mirror node ``ap_l``, whose
+11 fF to ``cd`` gives a second path from the loop's output back into the
+reference (variants, bias_loop, tt: 50.6 degrees without that capacitor). We
+doubled the feeder gate compensation instead of moving wires (``xcfp2``, a
+second 30 x 30 um MIM), which brings the loop's crossover down from 21 to 11 MHz at tt and
+gives it 56.0 (ss_hot) to 75.5 degrees (ff_cold) over the corners. The vbn loop is now the
+worse of the two, 48.9 degrees at ff_hot.

@@ -277,3 +277,49 @@ attempts, none kept:
 The amplifier needs an input range from 0.6 V to 1.45 V at the two supplies,
 which a single NMOS pair under a PMOS diode load cannot give. It is open in
 ``signoff/pending``.
+
+Drawn core
+----------
+
+The entries below are from the runs of the extracted stage and bias
+(``signoff sim``, one bench at one corner, on the commit that adds the
+layouts). Runs marked "variant" changed a copy of the merged netlist.
+
+Extraction one device a finger
+------------------------------
+
+Magic's netlist has one device for each gate finger, about 3,100 in the
+whole amplifier. A compression run at tt of the schematic split into single
+fingers the same way took 30 minutes (variant) against 4 minutes, so CI could
+not have run the corners. ``layout/merge.py`` now joins parallel fingers
+into one device with nf fingers, as the schematic writes it, and keeps every
+parasitic capacitor. The extracted compression run at tt takes 4 min 42 s.
+
+Bias loop margin lost to wiring
+-------------------------------
+
+On the first extraction the vbp loop kept only 34.7 degrees at tt and 26.0 at
+ss_cold (bias_loop), against 59.3 and 58.2 on the schematic. Dropping the
+capacitors of one net at a time showed the cause at the loop amplifier's
+mirror node ``ap_l``: 11 fF from it to ``cd``, a node of the reference that
+sets the tail and sink currents, gives the loop a second path
+(variants, tt: 50.6 degrees without that capacitor, 52.6 without any on
+``ap_l``). We added a second 30 x 30 um compensation MIM on the feeder gate
+``fp`` (``xcfp2``), which halves the loop's crossover. The vbp loop now has
+56.0 to 75.5 degrees over the corners (bias_loop), and the bias loop row
+holds with the vbn loop's 48.9 degrees at ff_hot as its worst.
+
+Gain lost to the layout's wiring
+--------------------------------
+
+With the extracted core the gain at tt fell from 13.92 to 10.03 dB and at
+ss_hot from 12.32 to 7.88 dB (sparam), so the gain row, met on the schematic,
+is missed at four corners. The driver's load rose from 8.8 mS and 5.77 pF a
+side to 15.4 mS and 8.17 pF, and the coupling ratio fell from 0.83 to 0.79
+(load, tt). That accounts for 3.5 of the 3.9 dB (the design note gives the
+sums). One attempt, not kept: neutralisation caps enlarged by the extra gate
+to drain coupling (47 fF on the PMOS side, 9 fF on the NMOS side) with the
+primary retuned for the extra drain capacitance (4.6 nH, 7 x 7 um shunt MIM)
+gave 10.81 dB at tt (variant, sparam). The row stands in ``signoff/pending``.
+The lever is a driver that holds its swing into a larger capacitive load,
+which is the drive chain's open question already.

@@ -31,65 +31,87 @@ them into the 20-pin top level. The benches are plain ngspice decks in
 1 kohm with 100 ps edges). The measurements that turn their waveforms into
 figures are in `measure/`, with tests in `tests/`.
 
+`pa_stage` and `pa_bias` are also drawn, by the klayout.db scripts in
+`layout/`, and simulated from their extraction in every bench.
+`doc/pa_stage.png` and `doc/pa_bias.png` show them, drawn from the GDS by
+`layout/plot.py` (`make plots`).
+
 ## Results
 
-Schematic figures (no layout yet) from `signoff sim signoff/aegen.toml BENCH
---corner CORNER --samples 0`, one bench at one corner, run on 2026-12-22 at
-commit f481bdb, whose circuit is the one committed here. The mismatch row is
-the bias bench with `--samples 20` at tt. Rows marked open stand in
-`signoff/pending` with their reasons. The CI run's own figures are in its log
-(`build/signoff/aegen/report.json`), and agree with the table where both exist.
+Figures with the drawn stage and bias generator extracted (Magic, capacitance
+only, fingers merged by `layout/merge.py`) and every other block on its
+schematic, from `signoff sim signoff/aegen.toml BENCH --corner CORNER
+--samples 0`, one bench at one corner, run on 2026-12-22 on the circuit
+committed with the layouts. The mismatch row is the bias bench with
+`--samples 20` at tt. Rows marked open stand in `signoff/pending` with their
+reasons. `doc/design.rst` lists the rows that moved against the schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
-| function_tt, back-off step error (dB) | at most 1 | 0.92 | | | | | met |
-| function (dB) | at most 1 | 0.92 | 1.01 | 1.16 | 0.83 | 1.34 | open |
-| p1db (dBm) | at least 14 | 11.2 | 6.1 | 11.5 | 3.9 | 7.2 | open |
-| de_p1db (%) | at least 25 | 22.1 | 11.8 | 26.9 | 8.0 | 9.4 | open |
-| de_backoff (%) | at least 18 | 12.1 | 8.5 | 15.2 | 4.3 | 6.3 | open |
-| gain, S21 at 2.4 GHz (dB) | at least 12 | 13.92 | 14.41 | 12.32 | 17.83 | 14.34 | met |
-| stability_k | at least 1 | 12.1 | 3.45 | 5.25 | 14.2 | 19.6 | met |
-| stability_delta | at most 1 | 0.865 | 0.873 | 0.868 | 0.857 | 0.853 | met |
-| settle_enable (ns) | at most 10 | 5.7 | 8.4 | 8.1 | 4.1 | 4.6 | met |
-| settle_rf_off (ns) | at most 10 | 11.13 | 1.39 | 1.46 | 7.66 | 5.10 | open |
-| iq_low and iq_high (%) | within 15 | 0.0 | -4.7 | -8.8 | 10.3 | 6.2 | met |
-| iq mismatch, 20 seeds at tt (%) | within 15 | -7.9 to 10.5 | | | | | met |
-| iq_total (mA), judged at tt | at most 40 | 38.6 | 32.0 | 34.8 | 44.2 | 49.8 | met |
-| startup (us) | at most 20 | 8.3 | 10.1 | 9.0 | 7.9 | 6.9 | met |
-| bias_loop (deg) | at least 45 | 59.3 | 58.2 | 53.5 | 60.4 | 54.3 | met |
+| function_tt, back-off step error (dB) | at most 1 | 1.59 | | | | | open (extracted only) |
+| function (dB) | at most 1 | 1.59 | 1.88 | 2.15 | 1.39 | 2.54 | open |
+| p1db (dBm) | at least 14 | 8.7 | 1.7 | 0.1 | 1.6 | 6.5 | open |
+| de_p1db (%) | at least 25 | 14.3 | 4.8 | 3.4 | 5.2 | 8.0 | open |
+| de_backoff (%) | at least 18 | 7.7 | 3.9 | 2.9 | 3.0 | 5.2 | open |
+| gain, S21 at 2.4 GHz (dB) | at least 12 | 10.03 | 9.74 | 7.88 | 14.46 | 11.08 | open (extracted only) |
+| stability_k | at least 1 | 63.7 | 38.1 | 43.6 | 61.8 | 85.5 | met |
+| stability_delta | at most 1 | 0.864 | 0.872 | 0.867 | 0.857 | 0.853 | met |
+| settle_enable (ns) | at most 10 | 7.84 | 10.93 | 10.70 | 5.68 | 5.82 | open (extracted only) |
+| settle_rf_off (ns) | at most 10 | 1.11 | 1.66 | 1.10 | 5.54 | 3.32 | met |
+| iq_low and iq_high (%) | within 15 | 0.0 | -5.1 | -8.5 | 10.0 | 6.6 | met |
+| iq mismatch, 20 seeds at tt (%) | within 15 | -4.7 to 11.8 | | | | | met |
+| iq_total (mA), judged at tt | at most 40 | 37.0 | 30.4 | 33.4 | 42.3 | 48.2 | met |
+| startup (us) | at most 20 | 8.8 | 10.6 | 9.5 | 8.2 | 7.3 | met |
+| bias_loop (deg) | at least 45 | 56.2 | 65.8 | 54.2 | 56.3 | 48.9 | met |
 
-The typical stage current in the iq rows is the tt result of the bias bench,
-5.39 mA a stage, set in `bench/bias.py`. Drain efficiency with the driver
-included is printed by the compression bench as `de_driver_p1db_pct` (12.8%
-at tt), because the driver draws 24 mA at P1dB, which the specification's
-drain efficiency leaves out.
+The typical stage current in the iq rows is the tt result of the bias bench
+with the extracted core, 5.03 mA a stage (5.39 mA on the schematic), set in
+`bench/bias.py`. Drain efficiency with the driver included is printed by the
+compression bench as `de_driver_p1db_pct` (7.3% at tt).
 
 Our own rows, in `signoff/aegen.toml`:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
 | settle_rails (ns) | at most 10 | 25 | 25 | 25 | 25 | 25 | open (25 ns is the record) |
-| enable_recovery (ns) | at most 40 | 47.8 | 47.8 | 47.8 | 41.4 | 47.8 | open |
-| rail_peak (ohm) | at most 35 | 20.4 | 18.1 | 22.4 | 16.2 | 21.9 | met |
+| enable_recovery (ns) | at most 40 | 47.8 | 47.8 | 47.8 | 47.8 | 47.8 | open |
+| rail_peak (ohm) | at most 35 | 21.3 | 18.9 | 23.4 | 16.9 | 22.8 | met |
 | iq_backoff (%) | within 15 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | met |
-| startup_enables_low (us) | at most 20 | 0.010 | 0.024 | 0.006 | 0.035 | 0.034 | met |
-| off_stage_rail (mA) | at most 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.057 | met |
+| startup_enables_low (us) | at most 20 | 0.031 | 0.019 | 0.016 | 0.042 | 0.041 | met |
+| off_stage_rail (mA) | at most 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.058 | met |
 | combiner_loss (dB) | at most 1.3 | 1.21 | | | | | met |
 
+The drawn core has its own configuration, `signoff/core.toml`: DRC (KLayout
+and Magic) and LVS of both cells, and the core bench, in which stage 1 runs
+with the bias generator, both extracted, and the other three stages off. Its
+last run gave SIGNOFF PASS: zero DRC errors, both cells matched (73 devices
+and 5 ports for `pa_bias`, 107 devices and 8 ports for `pa_stage` before
+the merge), the stage current within 0.0, -5.1 and +6.6% of typical at tt,
+ss_cold and ff_hot, start-up in 8.8, 10.6 and 7.3 us, and the planted layout
+fault caught by LVS.
+
 The crossings of process against passives are recorded in
-`doc/crossings.rst`, and the drive-chain budget in `doc/design.rst`.
+`doc/crossings.rst` (schematic), and the drive-chain budget and the drawn
+core in `doc/design.rst`.
 
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45 and the sky130A PDK under `$PDK_ROOT`, plus Python 3 with numpy
-and pytest. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off;
+with ngspice 45, Magic, netgen, KLayout and the sky130A PDK under
+`$PDK_ROOT`, plus Python 3 with numpy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off;
 SIGNOFF OPEN means every failure is on the pending list.
 
 ```
 make          # whole amplifier at typical: function, compression, sparam, bias
 make test     # measurement tests, then signoff run on every configuration in signoff/
 ```
+
+Both draw the core first: `make layout` runs the klayout.db scripts in
+`layout/` into `build/gds`, and `make extract` has `signoff extract` write
+Magic's netlists and merges their fingers into `build/merged`. The scripts
+need a Python with the klayout module (`$PYTHON_EXE`, or set
+`KLAYOUT_PYTHON`). `make plots` redraws the layout pictures in `doc/` from
+the GDS.
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -103,7 +125,7 @@ at each corner. The core-minutes of that run were not measured.
 
 ## Documents
 
-`doc/design.rst` is the design note for the drive chain, `doc/crossings.rst`
+`doc/design.rst` is the design note for the drive chain and the drawn core, `doc/crossings.rst`
 the crossings record, `doc/design_review.rst` the review tables with the run
 that covers each case, and `doc/failures.rst` the design failures met so far
 with their causes and fixes or the attempts made. `design/aegen.toml` holds
