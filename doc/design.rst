@@ -309,9 +309,9 @@ did not move by more than a few percent are left out.
 row (limit)                          schematic       extracted
 ==================================== =============== ===============
 gain, dB (at least 12)               12.32 ss_hot    7.88 ss_hot
-function, dB (at most 1)             1.34 ff_hot     2.54 ff_hot
+function, dB (at most 1)             1.34 ff_hot     2.53 ff_hot
 function_tt, dB (at most 1)          0.92            1.59
-p1db, dBm (at least 14)              3.9 ff_cold     0.09 ss_hot
+p1db, dBm (at least 14)              3.9 ff_cold     0.10 ss_hot
 de_p1db, % (at least 25)             8.0 ff_cold     3.4 ss_hot
 de_backoff, % (at least 18)          4.3 ff_cold     2.9 ss_hot
 settle_enable, ns (at most 10)       8.4 ss_cold     10.93 ss_cold
@@ -321,7 +321,7 @@ stability_k (at least 1)             3.45 ss_cold    38.1 ss_cold
 typical stage current, mA            5.39            5.03
 ==================================== =============== ===============
 
-The gain falls by 3.9 dB at tt (sparam, tt: 13.92 to 10.03 dB). The load
+The gain falls by 3.9 dB at tt (sparam, tt: 13.92 to 10.04 dB). The load
 bench shows why: the four stages now load each driver output with 15.4 mS
 and 8.17 pF, against 8.8 mS and 5.77 pF on the schematic, and the coupling
 ratio to the gates falls from 0.83 to 0.79 (load, tt). The driver is a

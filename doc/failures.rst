@@ -312,7 +312,7 @@ holds with the vbn loop's 48.9 degrees at ff_hot as its worst.
 Gain lost to the layout's wiring
 --------------------------------
 
-With the extracted core the gain at tt fell from 13.92 to 10.03 dB and at
+With the extracted core the gain at tt fell from 13.92 to 10.04 dB and at
 ss_hot from 12.32 to 7.88 dB (sparam), so the gain row, met on the schematic,
 is missed at four corners. The driver's load rose from 8.8 mS and 5.77 pF a
 side to 15.4 mS and 8.17 pF, and the coupling ratio fell from 0.83 to 0.79

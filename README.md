@@ -40,22 +40,22 @@ figures are in `measure/`, with tests in `tests/`.
 
 Figures with the drawn stage and bias generator extracted (Magic, capacitance
 only, fingers merged by `layout/merge.py`) and every other block on its
-schematic, from `signoff sim signoff/aegen.toml BENCH --corner CORNER
---samples 0`, one bench at one corner, run on 2026-12-22 on the circuit
-committed with the layouts. The mismatch row is the bias bench with
-`--samples 20` at tt. Rows marked open stand in `signoff/pending` with their
+schematic, from the CI run of commit 43c2190 on 2026-12-22
+(`build/signoff/aegen/spec/values.csv` of that run). The mismatch row is the
+bias bench with 20 fixed seeds at tt. signoff's own table labels these rows
+"on the schematic", because the driver, bypass and combiner are not drawn. Rows marked open stand in `signoff/pending` with their
 reasons. `doc/design.rst` lists the rows that moved against the schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
 | function_tt, back-off step error (dB) | at most 1 | 1.59 | | | | | open (extracted only) |
-| function (dB) | at most 1 | 1.59 | 1.88 | 2.15 | 1.39 | 2.54 | open |
-| p1db (dBm) | at least 14 | 8.7 | 1.7 | 0.1 | 1.6 | 6.5 | open |
-| de_p1db (%) | at least 25 | 14.3 | 4.8 | 3.4 | 5.2 | 8.0 | open |
+| function (dB) | at most 1 | 1.59 | 1.88 | 2.13 | 1.39 | 2.53 | open |
+| p1db (dBm) | at least 14 | 8.8 | 1.7 | 0.1 | 1.6 | 6.5 | open |
+| de_p1db (%) | at least 25 | 14.4 | 4.8 | 3.4 | 5.2 | 8.0 | open |
 | de_backoff (%) | at least 18 | 7.7 | 3.9 | 2.9 | 3.0 | 5.2 | open |
-| gain, S21 at 2.4 GHz (dB) | at least 12 | 10.03 | 9.74 | 7.88 | 14.46 | 11.08 | open (extracted only) |
-| stability_k | at least 1 | 63.7 | 38.1 | 43.6 | 61.8 | 85.5 | met |
-| stability_delta | at most 1 | 0.864 | 0.872 | 0.867 | 0.857 | 0.853 | met |
+| gain, S21 at 2.4 GHz (dB) | at least 12 | 10.04 | 9.74 | 7.88 | 14.46 | 11.08 | open (extracted only) |
+| stability_k | at least 1 | 63.7 | 38.1 | 43.6 | 61.8 | 85.6 | met |
+| stability_delta | at most 1 | 0.864 | 0.873 | 0.868 | 0.857 | 0.853 | met |
 | settle_enable (ns) | at most 10 | 7.84 | 10.93 | 10.70 | 5.68 | 5.82 | open (extracted only) |
 | settle_rf_off (ns) | at most 10 | 1.11 | 1.66 | 1.10 | 5.54 | 3.32 | met |
 | iq_low and iq_high (%) | within 15 | 0.0 | -5.1 | -8.5 | 10.0 | 6.6 | met |
@@ -117,11 +117,13 @@ the GDS.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit fc65ad7 took 315 s on 8 cores on
-2026-12-22, and ended in SIGNOFF OPEN with every failure on the pending list.
-Its spec check took 313 s of wall time, most of it in the compression bench,
-whose 215 ns staircase with four and then two stages on is the longest run
-at each corner. The core-minutes of that run were not measured.
+`.ci/run` on a clean clone of commit 43c2190, with an empty HOME, took 482 s
+on 8 cores on 2026-12-22 (52 core-minutes of user time, from `time`), and
+ended in SIGNOFF OPEN for `signoff/aegen.toml`, with every failure on the
+pending list, and SIGNOFF PASS for `signoff/core.toml`. Two other jobs were
+running on the machine at the time, so the wall time is an upper figure. The
+spec check of `signoff/aegen.toml` took 428 s, most of it in the compression
+bench (4 min 42 s at tt with the extracted core).
 
 ## Documents
 
