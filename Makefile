@@ -11,7 +11,7 @@ DRAWN := pa_stage pa_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all test unit signoff layout extract plots corners clean
+.PHONY: all test unit signoff layout extract plots curves two_tone datasheet corners clean
 
 # whole amplifier at typical, with its results table
 all: extract
@@ -53,6 +53,24 @@ plots: layout
 	@for cell in $(DRAWN); do \
 		$(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds doc/$$cell.png || exit 1; \
 	done
+
+# the datasheet curves in doc/, from signoff sim runs at tt (needs matplotlib)
+CURVE_BENCHES := model sparam ringdown
+curves: extract
+	@for bench in $(CURVE_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/curves/$$bench || \
+			echo "$$bench: a row is missed or the run failed; design.curves checks its files"; \
+	done
+	$(PYTHON) -m design.curves build/curves doc
+
+# the datasheet's table of rows, from the build folder of a make test run
+# of commit COMMIT
+datasheet:
+	$(PYTHON) -m design.datasheet build $(COMMIT) doc/datasheet_rows.rst
+
+# two-tone IM3 on transistors at 6 dB back-off, tt, outside CI
+two_tone: extract
+	signoff sim design/aegen.toml two_tone --corner tt --samples 0 --out build/two_tone
 
 clean:
 	rm -rf build spec

@@ -352,3 +352,81 @@ doubled the feeder gate compensation instead of moving wires (``xcfp2``, a
 second 30 x 30 um MIM), which brings the loop's crossover down from 21 to 11 MHz at tt and
 gives it 56.0 (ss_hot) to 75.5 degrees (ff_cold) over the corners. The vbn loop is now the
 worse of the two, 48.9 degrees at ff_hot.
+
+Real-number model
+=================
+
+``model/aegen_pa.sv`` works on the complex envelope at 2.4 GHz. With k
+stages on, a source envelope x gives the load envelope
+
+.. code-block:: text
+
+    r     = G_k |x| / V_k
+    |y|   = G_k |x| / (1 + r^(2 p_k))^(1 / (2 p_k))
+    arg y = arg x + phi_k + dphi_k r^2 / (1 + r^2)
+    I_dd  = I0_k + I1_k |y| + I2_k |y|^2
+
+where G_k is the small-signal voltage gain, V_k the saturated load amplitude,
+p_k the Rapp smoothness, dphi_k the AM-PM at saturation and I_dd the sum of
+the six supply currents. The enables set k, and k = 0 gives no output.
+
+The model bench (``bench/model.py``) fits these at the corner being judged.
+It runs one drive ramp of the whole amplifier per k, from -25 to +10 dBm in
+150 ns, takes the output phasor and the mean supply current of every cycle,
+and fits the Rapp curve up to 3 dB of compression (``measure/rapp.py``).
+Beyond that the class-AB driver's rising current lifts the curve again, which
+no Rapp curve follows. The model then runs in Icarus, and the bench compares
+its P1dB with the k = 4 ramp's and takes a two-tone IM3 from it at 6 dB
+back-off with two stages on. The whole bench costs about 3 CPU-minutes a
+corner.
+
+====================== ======= ======= ======= ======= =======
+figure                 tt      ss_cold ss_hot  ff_cold ff_hot
+====================== ======= ======= ======= ======= =======
+model_p1db (dB)        0.09    0.54    0.07    0.26    0.01
+im3_backoff (dBc)      -33.2   -34.1   -35.1   -31.3   -30.9
+gain, k = 4 (dB)       10.06   9.88    7.79    14.52   11.00
+smoothness, k = 4      0.60    0.41    0.91    0.65    0.93
+AM-PM, k = 4 (deg)     -14.9   -13.3   -11.6   -4.9    -2.7
+====================== ======= ======= ======= ======= =======
+
+These are from ``signoff sim signoff/aegen.toml model`` at each corner on the
+commit that adds the model.
+
+The ramp is not a static curve. At tt the k = 4 ramp compresses at 4.4 dBm,
+while the compression bench's staircase, which dwells at each level, gives
+8.8 dBm, and a 240 ns ramp gave 7.0 dBm (variant). We take the cause to be
+the driver's envelope-following bias, which lags the drive, but no run has
+isolated it. The model therefore describes the amplifier under a 150 ns ramp
+and underestimates its static P1dB by about 4 dB at tt. A longer ramp does
+not fit the CI budget.
+
+The two-tone run on transistors (``make two_tone``: 10 MHz spacing, two stages
+on, -4.625 dBm in, the compression bench's 6 dB back-off drive at tt) gives
+2.6 dBm out and IM3 of -24.4 dBc (lower product; -26.2 dBc upper), on the
+commit that adds the model. The model's -33.2 dBc is taken 6 dB under its own, lower, P1dB,
+so at a lower drive. At the transistor run's drive the model's equations give
+-25.7 dBc, so the two agree to about 1 dB where they are compared at the same
+drive (the model's equations evaluated in Python with the tt fit), and the
+stretch row is missed on transistors.
+
+Enable sequencer
+================
+
+``rtl/aegen_ctrl.sv`` synchronises the PA enable and the back-off code, acts
+on a new code once two samples agree, and walks ``en1`` to ``en4`` toward
+the pattern for it one stage at a time. Stages switch on from ``en1`` up and
+off from ``en4`` down, and four clocks of 32 MHz (125 ns) separate the steps.
+The enable bench gives 47.8 ns for the bias lines and the drains' common mode
+to recover after an enable step and the ring-down rows at most 10.9 ns, so the
+spacing is more than twice the recovery. A request takes three clocks (94 ns)
+to reach the first step.
+
+The self-checking testbench (``bench/ctrl/tb_ctrl.sv``) checks every code
+change from every code, enable toggling, changes in the middle of a walk and
+resets in the middle of a walk against its own reference model, 55,989 checks
+in all, with no failure. The reset test finds no unknown output. The flow
+(``flow/run.sh``, ORFS on sky130hd, slow and fast Liberty corners with a 5%
+derate) places and routes the 58 cells in about 70 s and leaves 0.614 ns of
+slack at the slow corner and 0.152 ns at the fast corner, both hold, with no
+violation.

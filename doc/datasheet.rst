@@ -1,0 +1,120 @@
+Aegen datasheet
+===============
+
+Aegen is a 2.4 GHz linear power-amplifier driver for a SKY130 Bluetooth Low
+Energy and IEEE 802.15.4 transceiver. A differential class-AB driver feeds
+four class-AB push-pull stages, and each stage drives the primary of its own
+transformer. The four secondaries are in series into the 50 ohm load, so the
+stage voltages add. Output power is backed off by switching whole stages
+off: an off stage shorts its primary, and the output falls by the square of
+the number of stages on, for steps of 2.5, 6 and 12 dB. A sequencer turns a
+back-off code into the four stage enables, one stage at a time.
+
+Every figure below names the run that made it. Unless a row says otherwise,
+the stage and the bias generator are simulated from their extracted layout
+(Magic, capacitance only) and the driver, bypass and combiner from their
+schematics.
+
+Pins
+----
+
+=================================== ========= ==============================================
+pin                                 direction description
+=================================== ========= ==============================================
+``rf_inp``, ``rf_inn``              input     differential RF input, 100 ohm, AC-coupled
+``en1`` to ``en4``                  input     stage enables, 1.8 V CMOS, high turns a stage on
+``rf_out``                          output    single-ended output into 50 ohm
+``rf_gnd``                          ground    cold end of the secondary chain
+``vdd_pa1`` to ``vdd_pa4``          supply    stage rails, one pad each
+``vss_pa1`` to ``vss_pa4``          ground    stage grounds, one pad each
+``vdd_drv``, ``vss_drv``            supply    driver rail and ground
+``vdd``, ``vss``                    supply    bias generator rail and ground
+=================================== ========= ==============================================
+
+Operating conditions
+--------------------
+
+========================== ====================================================
+supply                     1.62 to 1.98 V, 1.8 V typical
+temperature                -40 to 85 C
+carrier                    2.4 GHz
+source                     100 ohm differential
+load                       50 ohm, through a 1 nH, Q 30 bond wire
+package                    1 nH, Q 30 bond wire on every supply and ground pad,
+                           20 pF of on-chip bypass (four stage rails, driver)
+corners                    tt (1.8 V, 27 C); ss with res and cap high at 1.62 V,
+                           -40 and 85 C; ff with res and cap low at 1.98 V,
+                           -40 and 85 C
+========================== ====================================================
+
+Sequencer
+---------
+
+The enable sequencer ``aegen_ctrl`` is a small synchronous block on a 32 MHz
+clock. Stages switch on from ``en1`` up and off from ``en4`` down, one stage
+every 125 ns.
+
+=================== ========= ======================================================
+pin                 direction description
+=================== ========= ======================================================
+``clk``             input     32 MHz clock
+``rst_n``           input     asynchronous reset, active low, released synchronously
+``pa_en``           input     PA enable, asynchronous, synchronised inside
+``backoff[1:0]``    input     back-off code: 0, 1, 2, 3 for 0, 2.5, 6 and 12 dB
+``en1`` to ``en4``  output    stage enables, to the pins of the same name
+=================== ========= ======================================================
+
+======= ========== =================================
+code    back-off   stages on
+======= ========== =================================
+0       0 dB       ``en1`` to ``en4``
+1       2.5 dB     ``en1`` to ``en3``
+2       6 dB       ``en1``, ``en2``
+3       12 dB      ``en1``
+======= ========== =================================
+
+A request reaches the first step three clocks after it arrives, once two
+samples of it agree. Reset turns every enable off at once.
+
+Performance
+-----------
+
+Each row's worst figure over the five corners (and the 20 fixed mismatch
+seeds at tt where the row has them), as the CI run named in the table's
+first line printed it. "Extracted core" means the stage and bias generator
+from their extracted layout with the other blocks on their schematics.
+Missed rows stand in the project's pending list with their reasons.
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+The curves are drawn by ``design/curves.py`` (``make curves``) from
+``signoff sim`` runs at tt, with the extracted core, on the commit that adds
+this datasheet.
+
+.. figure:: curve_power.png
+
+   Output power and efficiency (all six supply pads) against input power, for
+   4, 3, 2 and 1 stages on, from the model bench's 150 ns drive ramps. The
+   ramp compresses earlier than a static drive: the compression bench's
+   staircase gives a P1dB of 8.8 dBm at tt with four stages on.
+
+.. figure:: curve_sparam.png
+
+   Small-signal gain (S21) and Rollett K against frequency for each enable
+   pattern, from the sparam bench.
+
+.. figure:: curve_ringdown.png
+
+   Output after stage 4 is enabled, after all four are enabled, and after the
+   RF input is removed, from the ringdown bench.
+
+.. figure:: pa_stage.png
+
+   Layout of one stage, 649 x 176 um (``layout/pa_stage.py``).
+
+.. figure:: pa_bias.png
+
+   Layout of the bias generator, 294 x 171 um (``layout/pa_bias.py``).

@@ -14,6 +14,8 @@ closed, and the output power goes as the square of the number of stages on
 rf_inp/rf_inn --> pa_driver --drv_p/n--> | ----------> pa_stage x4 --out1..4--> pa_combiner --> rf_out (50 ohm)
                       ^             pa_bias ----vbn---->    ^                              --> rf_gnd
                      vbd <------------'             en1..en4
+                                                            |
+                        clk, rst_n, pa_en, backoff[1:0] --> aegen_ctrl (sequencer, 32 MHz)
 ```
 
 The cells are hand-written SPICE in `cells/`, one block a file:
@@ -30,6 +32,12 @@ them into the 20-pin top level. The benches are plain ngspice decks in
 0.5 ohm on every pad, 100 ohm differential source, 50 ohm load, enables through
 1 kohm with 100 ps edges). The measurements that turn their waveforms into
 figures are in `measure/`, with tests in `tests/`.
+
+The enable sequencer `rtl/aegen_ctrl.sv` turns a PA enable and a 2-bit
+back-off code (0, 2.5, 6 and 12 dB) into `en1` to `en4`, one stage at a time
+with 125 ns between steps. Its self-checking testbench and reset test run in
+Icarus (`bench/ctrl.sh`), and `flow/run.sh` takes it through the kit's
+OpenROAD flow on sky130hd and times it at the slow and fast corners.
 
 `pa_stage` and `pa_bias` are also drawn, by the klayout.db scripts in
 `layout/`, and simulated from their extraction in every bench.
@@ -113,6 +121,12 @@ need a Python with the klayout module (`$PYTHON_EXE`, or set
 `KLAYOUT_PYTHON`). `make plots` redraws the layout pictures in `doc/` from
 the GDS.
 
+Three targets run outside CI: `make curves` redraws the datasheet's curves
+from `signoff sim` runs at tt (it needs matplotlib), `make two_tone` runs the
+two-tone IM3 on transistors at 6 dB back-off, and `make datasheet
+COMMIT=...` writes the datasheet's table of rows from the `build/` folder
+of a `make test` run of that commit.
+
 `.ci/run` installs what is missing and calls `make test`.
 
 ## Run time
@@ -127,7 +141,8 @@ bench (4 min 42 s at tt with the extracted core).
 
 ## Documents
 
-`doc/design.rst` is the design note for the drive chain and the drawn core, `doc/crossings.rst`
+`doc/datasheet.rst` is the datasheet. `doc/design.rst` is the design note for
+the drive chain, the drawn core, the real-number model and the sequencer, `doc/crossings.rst`
 the crossings record, `doc/design_review.rst` the review tables with the run
 that covers each case, and `doc/failures.rst` the design failures met so far
 with their causes and fixes or the attempts made. `design/aegen.toml` holds
