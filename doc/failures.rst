@@ -323,3 +323,22 @@ primary retuned for the extra drain capacitance (4.6 nH, 7 x 7 um shunt MIM)
 gave 10.81 dB at tt (variant, sparam). The row stands in ``signoff/pending``.
 The lever is a driver that holds its swing into a larger capacitive load,
 which is the drive chain's open question already.
+
+Model and sequencer
+-------------------
+
+The model bench's transistor ramps (``bench/model.py``, 150 ns from -25 to
++10 dBm) compress much earlier than the compression bench's staircase: at tt
+the k = 4 ramp gives a P1dB of 4.4 dBm against 8.8 dBm, and a 240 ns ramp gave
+7.0 dBm (variant). A 40 ns ramp even folded back, its output falling as the
+drive rose (variant). We take the cause to be the driver's envelope-following
+bias lagging the drive; no run has isolated it. The model is fitted to, and
+checked against, the 150 ns ramp, because a slower one does not fit the CI
+budget, so it underestimates the static P1dB by about 4 dB at tt. The design
+note and the datasheet say so.
+
+The first fit used the whole ramp, and the model's P1dB came out 1.6 to 2.4
+dB away from the transistors' (variants), because beyond 3 dB of compression
+the class-AB driver's rising current lifts the transistor curve again. The fit
+now stops at 3 dB of compression, and model_p1db is 0.01 to 0.54 dB over the
+corners.
