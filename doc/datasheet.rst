@@ -83,7 +83,8 @@ Each row's worst figure over the five corners (and the 20 fixed mismatch
 seeds at tt where the row has them), as the CI run named in the table's
 first line printed it. "Extracted core" means the stage and bias generator
 from their extracted layout with the other blocks on their schematics.
-Missed rows stand in the project's pending list with their reasons.
+Missed rows stand in the project's pending list with their reasons. The
+sequencer's rows have no analog corner, and signoff prints them under tt.
 
 .. include:: datasheet_rows.rst
 

@@ -48,8 +48,9 @@ OpenROAD flow on sky130hd and times it at the slow and fast corners.
 
 Figures with the drawn stage and bias generator extracted (Magic, capacitance
 only, fingers merged by `layout/merge.py`) and every other block on its
-schematic, from the CI run of commit 43c2190 on 2026-12-22
-(`build/signoff/aegen/spec/values.csv` of that run). The mismatch row is the
+schematic, from the CI run of commit d8cb418 on 2026-12-23
+(`build/signoff/aegen/spec/values.csv` of that run; the CI run of 43c2190
+gave the same analog figures). The mismatch row is the
 bias bench with 20 fixed seeds at tt. signoff's own table labels these rows
 "on the schematic", because the driver, bypass and combiner are not drawn. Rows marked open stand in `signoff/pending` with their
 reasons. `doc/design.rst` lists the rows that moved against the schematic.
@@ -141,13 +142,13 @@ of a `make test` run of that commit.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 43c2190, with an empty HOME, took 482 s
-on 8 cores on 2026-12-22 (52 core-minutes of user time, from `time`), and
-ended in SIGNOFF OPEN for `signoff/aegen.toml`, with every failure on the
-pending list, and SIGNOFF PASS for `signoff/core.toml`. Two other jobs were
-running on the machine at the time, so the wall time is an upper figure. The
-spec check of `signoff/aegen.toml` took 428 s, most of it in the compression
-bench (4 min 42 s at tt with the extracted core).
+`.ci/run` on a clean clone of commit d8cb418, with an empty HOME, took 631 s
+on 8 cores on 2026-12-23 (71 core-minutes of user time, from `time`), with
+nothing else running, and ended in SIGNOFF OPEN for `signoff/aegen.toml`,
+with every failure on the pending list, and SIGNOFF PASS for
+`signoff/core.toml`. Most of it is the compression bench (4 min 42 s at tt
+with the extracted core) and the model bench (about 3 CPU-minutes a corner);
+the sequencer's flow takes about 70 s.
 
 ## Documents
 
