@@ -33,7 +33,7 @@ def simulate(folder):
                             capture_output=True, text=True, timeout=900)
     (folder / "bias_loop_run.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error")]
+              if line.strip().lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed: {errors[:3] or result.returncode}")
 

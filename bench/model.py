@@ -150,7 +150,7 @@ def simulate(folder, k):
     deck = write_deck(folder, k)
     code, output = run(["ngspice", "-b", deck.name], folder, f"ramp_k{k}.log", 1800)
     errors = [line for line in output.splitlines()
-              if line.lower().startswith("error") or "timestep too small" in line.lower()]
+              if line.strip().lower().startswith("error") or "timestep too small" in line.lower()]
     if code != 0 or errors:
         raise MeasureError(f"ngspice failed on {deck.name}: {errors[:3] or code}")
     return read_wrdata(folder / f"ramp_k{k}.txt")

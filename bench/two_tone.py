@@ -64,7 +64,7 @@ def simulate(folder):
         raise MeasureError("ngspice ran past an hour") from None
     output = result.stdout + result.stderr
     (folder / "two_tone.log").write_text(output)
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in output.splitlines() if line.strip().lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed: {errors[:3] or result.returncode}")
 

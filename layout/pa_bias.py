@@ -6,8 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from primitives import (Canvas, Mos, Res, mim, via, cuts, tap_strip, DIFF, POLY, LICON, LI, MCON,
-                        NPC, NSDM, PSDM, NWELL, RPM, M1, M2, M3, M4, LABEL)
+from primitives import (Canvas, Mos, Res, mim, via, tap_strip,
+                        PSDM, NWELL, RPM, M1, M2, M3, M4, LABEL)
 
 GAP = 1.0          # between devices in a row
 PAD = 0.4          # via stack and riser width
@@ -178,41 +178,6 @@ def channel(row, base, drops, rail=None, extra=()):
     return base + len(nets) * TRACK
 
 
-def shorted_ends(m, tap_top):
-    """One dummy finger past each end of a replica, gate, source and drain on
-    the source rail, so the end fingers see the same neighbours as the rest."""
-    l, w, y0 = m.l, m.w, m.y
-    bar0 = y0 + w + Mos.BAR
-    bar1 = bar0 + 0.33
-    x0, x1 = m.x, m.x + m.length
-    outer = Mos.SD + l
-    implant = PSDM if m.pmos else NSDM
-    # diffusion, gate, contact strip, gate pad, pad npc, pad li
-    sides = [
-        ((x0 - outer, x0), x0 - l, x0 - outer, (x0 - outer - 0.1, x0),
-         (x0 - outer - 0.2, x0 + 0.2), (x0 - outer - 0.1, x0 - 0.05)),
-        ((x1, x1 + outer), x1, x1 + l, (x1, x1 + outer + 0.1),
-         (x1 - 0.2, x1 + outer + 0.2), (x1 + 0.05, x1 + outer + 0.1)),
-    ]
-    for diff, gate, strip, pad, npc, li in sides:
-        cv.rect(DIFF, diff[0], y0, diff[1], y0 + w)
-        cv.rect(implant, diff[0] - 0.125, y0 - 0.125, diff[1] + 0.125, y0 + w + 0.125)
-        cv.rect(POLY, gate, y0 - 0.13, gate + l, bar1)
-        cv.rect(POLY, pad[0], bar0, pad[1], bar1)
-        cuts(cv, LICON, 0.17, 0.17, (pad[0], bar0, pad[1], bar1), 0.08)
-        # the pad's npc runs into the gate bar's own, leaving no narrow gap
-        cv.rect(NPC, npc[0], bar0 - 0.02, npc[1], bar1 + 0.1)
-        li_box = (li[0], bar0 + 0.08, li[1], bar1)
-        cv.rect(LI, *li_box)
-        cuts(cv, MCON, 0.17, 0.19, li_box, 0.03)
-        cv.rect(M1, li[0], bar0 + 0.05, li[1], bar1 + 0.03)
-        c0, c1 = strip + 0.08, strip + 0.25
-        cuts(cv, LICON, 0.17, 0.17, (c0, y0, c1, y0 + w), 0.12)
-        cv.rect(LI, c0, y0 + 0.04, c1, y0 + w - 0.04)
-        cuts(cv, MCON, 0.17, 0.19, (c0, y0 + 0.04, c1, y0 + w - 0.04), 0.06)
-        cv.rect(M1, strip + 0.035, tap_top - 0.01, strip + 0.295, bar0 + 0.06)
-
-
 def device_row(row, devices, base, pmos):
     """Devices on one diffusion baseline with the tap strip below; returns
     the drops and the top of the row."""
@@ -223,10 +188,8 @@ def device_row(row, devices, base, pmos):
     for device in devices:
         name, w, l, nf, drain, gate, source = device
         dummy = Mos.SD + l if name in REPLICAS else 0
-        m = Mos(cv, x + dummy, y0, w, l, nf, pmos=pmos)
+        m = Mos(cv, x + dummy, y0, w, l, nf, pmos=pmos, dummies=bool(dummy))
         tap_top = m.bulk_m1[3]
-        if dummy:
-            shorted_ends(m, tap_top)
         x0, x1 = m.x, m.x + m.length
         gm = m.gate_m1
         top = max(top, gm[3] + 0.1)

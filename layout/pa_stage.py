@@ -4,8 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from primitives import (DIFF, LABEL, LI, LICON, M1, M2, M3, M4, MCON, NPC,
-                        NSDM, NWELL, POLY, PSDM, Canvas, Mos, Res, cuts, db, mim,
+from primitives import (LABEL, M1, M2, M3, M4, NWELL, Canvas, Mos, Res, db, mim,
                         snap, tap_strip, via)
 
 # floorplan, in um
@@ -76,49 +75,18 @@ def res_pad(cv, end, upper, y0=None, y1=None):
     return box
 
 
-def dummy_fingers(cv, dev):
-    """One dummy finger at each end of an array, its gate tied through a
-    poly head and li to its own outer strip. Returns the two outer strips."""
-    w, l, y = dev.w, dev.l, dev.y
-    pitch = Mos.SD + l
-    strips = []
-    for sx, gx in ((dev.x - pitch, dev.x - l), (dev.x + dev.length + l, dev.x + dev.length)):
-        x0, x1 = min(sx, gx), max(sx + Mos.SD, gx + l)
-        cv.rect(DIFF, x0, y, x1, y + w)
-        cv.rect(PSDM if dev.pmos else NSDM, x0 - 0.125, y - 0.125, x1 + 0.125, y + w + 0.125)
-        c0 = sx + 0.08
-        cuts(cv, LICON, 0.17, 0.17, (c0, y, c0 + 0.17, y + w), 0.12)
-        cuts(cv, MCON, 0.17, 0.19, (c0, y + 0.04, c0 + 0.17, y + w - 0.04), 0.06)
-        strips.append(cv.rect(M1, sx + 0.035, y + 0.04, sx + 0.295, y + w - 0.04))
-        cv.rect(POLY, gx, y - 0.13, gx + l, y + w + 0.49)
-        cv.rect(POLY, x0, y + w + 0.16, x1, y + w + 0.49)
-        cv.rect(LICON, c0, y + w + 0.24, c0 + 0.17, y + w + 0.41)
-        cv.rect(LI, c0, y + 0.04, c0 + 0.17, y + w + 0.49)
-        # npc merged with the array's own npc, which is closer than npc.2
-        if sx < dev.x:
-            cv.rect(NPC, c0 - 0.1, y + w + 0.14, dev.x + 0.13, y + w + 0.59)
-        else:
-            cv.rect(NPC, dev.x + dev.length - 0.13, y + w + 0.14, c0 + 0.27, y + w + 0.59)
-    return strips
-
-
 def output_array(cv, x, y, nf, pmos, tap_to=None):
     """Output device of 5 um fingers with a dummy finger at each end and
     its tap strip below. Returns the device, source strap, drain strap,
     gate rail and tap met1."""
-    dev = Mos(cv, x + PITCH, y, 5.0, 0.15, nf, pmos=pmos, tap=False)
-    ends = dummy_fingers(cv, dev)
-    x0, x1 = ends[0][0] - 0.035, ends[1][2] + 0.035
+    dev = Mos(cv, x + PITCH, y, 5.0, 0.15, nf, pmos=pmos, tap=False, dummies=True)
     # the NMOS tap runs on to the centre line, under the short and the small devices
-    tap = tap_strip(cv, x0, x1 if tap_to is None else tap_to, y - 0.74, pmos)
+    tap = tap_strip(cv, dev.left, dev.right if tap_to is None else tap_to, y - 0.74, pmos)
     if pmos:
-        cv.rect(NWELL, x0 - 0.3, y - 1.045, x1 + 0.3, y + 5.69)
-    dev.strap("s", y + 0.3, y + 2.2)
-    for s in ends:
-        via(cv, M1, M2, (s[0], y + 0.3, s[2], y + 2.2))
-    source = cv.rect(M2, x0, y + 0.3, x1, y + 2.2)
+        cv.rect(NWELL, dev.left - 0.3, y - 1.045, dev.right + 0.3, y + 5.69)
+    source = dev.strap("s", y + 0.3, y + 2.2)
     drain = dev.strap("d", y + 2.8, y + 4.7)
-    tie(cv, dev.source_strips() + ends, tap)
+    tie(cv, dev.source_strips(), tap)
     rail = gate_pad(cv, dev)
     return dev, source, drain, rail, tap
 

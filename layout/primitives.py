@@ -126,18 +126,27 @@ class Mos:
     and mcon under a 0.26 um met1 strip. The gates join in a poly bar above
     the diffusion, contacted along its length to a met1 bar. A tap strip
     below ties the body. Origin is the lower left corner of the diffusion.
+
+    With dummies, one more gate at each end shares the diffusion, so the
+    outer fingers see the same neighbours as the inner ones. Its gate and
+    outer strip are tied to the tap strip's met1, so the device's source must
+    be its body net; with tap=False the caller draws that tap strip where
+    Mos would. The outer strips count as source strips.
     """
 
     SD = 0.33        # contacted source/drain width between gates (licon 0.17 + 2 x 0.08)
     TAPGAP = 0.40    # diffusion to tap (difftap.3, 0.27, plus margin)
     BAR = 0.16       # diffusion to the gate bar: its licon 0.24 off a p diffusion (licon.9 + psdm.5a, 0.235)
 
-    def __init__(self, cv, x, y, w, l, nf, pmos=False, lvt=False, tap=True):
+    def __init__(self, cv, x, y, w, l, nf, pmos=False, lvt=False, tap=True, dummies=False):
         self.cv, self.x, self.y, self.w, self.l, self.nf = cv, x, y, w, l, nf
         self.pmos = pmos
         sd, pitch = self.SD, self.SD + l
         length = nf * pitch + sd
         self.length = length
+        # extent of the diffusion, dummies included
+        self.left = x - pitch if dummies else x
+        self.right = x + length + pitch if dummies else x + length
         cv.rect(DIFF, x, y, x + length, y + w)
         cv.rect(PSDM if pmos else NSDM, x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
         # gates and their bar
@@ -166,19 +175,53 @@ class Mos:
             cv.rect(LI, c0, y + 0.04, c1, y + w - 0.04)
             cuts(cv, MCON, 0.17, 0.19, (c0, y + 0.04, c1, y + w - 0.04), 0.06)
             self.strips.append(cv.rect(M1, sx + 0.035, y + 0.04, sx + 0.295, y + w - 0.04))
+        self.dummy_strips = self._dummies(bar0, bar1) if dummies else []
         self.bulk_m1 = None
         if tap:
             ty = y - self.TAPGAP - 0.34
-            self.bulk_m1 = tap_strip(cv, x, x + length, ty, ntype=pmos)
+            self.bulk_m1 = tap_strip(cv, self.left, self.right, ty, ntype=pmos)
         if lvt:
-            cv.rect(LVTN, x - 0.18, y - 0.18, x + length + 0.18, y + w + 0.18)
+            cv.rect(LVTN, self.left - 0.18, y - 0.18, self.right + 0.18, y + w + 0.18)
         if pmos:
             ybot = (y - self.TAPGAP - 0.34 - 0.18) if tap else y - 0.18
-            cv.rect(NWELL, x - 0.18 - 0.125, ybot - 0.125, x + length + 0.305, bar1 + 0.2)
+            cv.rect(NWELL, self.left - 0.305, ybot - 0.125, self.right + 0.305, bar1 + 0.2)
         self.top = bar1 + 0.03
 
+    def _dummies(self, bar0, bar1):
+        cv, y, w, l = self.cv, self.y, self.w, self.l
+        x0, x1 = self.x, self.x + self.length
+        outer = self.SD + l
+        tap_top = y - self.TAPGAP - 0.02
+        strips = []
+        # diffusion, gate, strip, gate pad, pad npc, pad li
+        sides = [
+            ((x0 - outer, x0), x0 - l, x0 - outer, (x0 - outer - 0.1, x0),
+             (x0 - outer - 0.2, x0 + 0.2), (x0 - outer - 0.1, x0 - 0.05)),
+            ((x1, x1 + outer), x1, x1 + l, (x1, x1 + outer + 0.1),
+             (x1 - 0.2, x1 + outer + 0.2), (x1 + 0.05, x1 + outer + 0.1)),
+        ]
+        for diff, gate, strip, pad, npc, li in sides:
+            cv.rect(DIFF, diff[0], y, diff[1], y + w)
+            cv.rect(PSDM if self.pmos else NSDM, diff[0] - 0.125, y - 0.125, diff[1] + 0.125, y + w + 0.125)
+            cv.rect(POLY, gate, y - 0.13, gate + l, bar1)
+            cv.rect(POLY, pad[0], bar0, pad[1], bar1)
+            cuts(cv, LICON, 0.17, 0.17, (pad[0], bar0, pad[1], bar1), 0.08)
+            # the pad's npc runs into the gate bar's own, leaving no narrow gap
+            cv.rect(NPC, npc[0], bar0 - 0.02, npc[1], bar1 + 0.1)
+            li_box = (li[0], bar0 + 0.08, li[1], bar1)
+            cv.rect(LI, *li_box)
+            cuts(cv, MCON, 0.17, 0.19, li_box, 0.03)
+            cv.rect(M1, li[0], bar0 + 0.05, li[1], bar1 + 0.03)
+            c0, c1 = strip + 0.08, strip + 0.25
+            cuts(cv, LICON, 0.17, 0.17, (c0, y, c1, y + w), 0.12)
+            cv.rect(LI, c0, y + 0.04, c1, y + w - 0.04)
+            cuts(cv, MCON, 0.17, 0.19, (c0, y + 0.04, c1, y + w - 0.04), 0.06)
+            # strip met1 from the tap strip up to the gate pad
+            strips.append(cv.rect(M1, strip + 0.035, tap_top - 0.01, strip + 0.295, bar0 + 0.06))
+        return strips
+
     def source_strips(self):
-        return self.strips[0::2]
+        return self.strips[0::2] + self.dummy_strips
 
     def drain_strips(self):
         return self.strips[1::2]
@@ -189,7 +232,7 @@ class Mos:
         strips = self.source_strips() if which == "s" else self.drain_strips()
         for s in strips:
             via(self.cv, M1, M2, (s[0], y0, s[2], y1))
-        box = self.cv.rect(M2, self.x, y0, self.x + self.length, y1)
+        box = self.cv.rect(M2, self.left, y0, self.right, y1)
         return box
 
 
