@@ -48,9 +48,9 @@ OpenROAD flow on sky130hd and times it at the slow and fast corners.
 
 Figures with the drawn stage and bias generator extracted (Magic, capacitance
 only, fingers merged by `layout/merge.py`) and every other block on its
-schematic, from the CI run of commit d8cb418 on 2026-12-23
-(`build/signoff/aegen/spec/values.csv` of that run; the CI run of 43c2190
-gave the same analog figures). The mismatch row is the
+schematic, from the CI run of commit a104b8b on 2026-12-23
+(`build/signoff/aegen/spec/values.csv` of that run; the CI runs of 43c2190
+and d8cb418 gave the same analog figures within 0.01 dB). The mismatch row is the
 bias bench with 20 fixed seeds at tt. signoff's own table labels these rows
 "on the schematic", because the driver, bypass and combiner are not drawn. Rows marked open stand in `signoff/pending` with their
 reasons. `doc/design.rst` lists the rows that moved against the schematic.
@@ -62,8 +62,8 @@ reasons. `doc/design.rst` lists the rows that moved against the schematic.
 | p1db (dBm) | at least 14 | 8.8 | 1.7 | 0.1 | 1.6 | 6.5 | open |
 | de_p1db (%) | at least 25 | 14.4 | 4.8 | 3.4 | 5.2 | 8.0 | open |
 | de_backoff (%) | at least 18 | 7.7 | 3.9 | 2.9 | 3.0 | 5.2 | open |
-| gain, S21 at 2.4 GHz (dB) | at least 12 | 10.04 | 9.74 | 7.88 | 14.46 | 11.08 | open (extracted only) |
-| stability_k | at least 1 | 63.7 | 38.1 | 43.6 | 61.8 | 85.6 | met |
+| gain, S21 at 2.4 GHz (dB) | at least 12 | 10.03 | 9.74 | 7.88 | 14.46 | 11.07 | open (extracted only) |
+| stability_k | at least 1 | 63.7 | 38.2 | 43.6 | 61.9 | 85.7 | met |
 | stability_delta | at most 1 | 0.864 | 0.873 | 0.868 | 0.857 | 0.853 | met |
 | settle_enable (ns) | at most 10 | 7.84 | 10.93 | 10.70 | 5.68 | 5.82 | open (extracted only) |
 | settle_rf_off (ns) | at most 10 | 1.11 | 1.66 | 1.10 | 5.54 | 3.32 | met |
@@ -142,8 +142,8 @@ of a `make test` run of that commit.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit d8cb418, with an empty HOME, took 631 s
-on 8 cores on 2026-12-23 (71 core-minutes of user time, from `time`), with
+`.ci/run` on a clean clone of commit a104b8b, with an empty HOME, took 636 s
+on 8 cores on 2026-12-23 (72 core-minutes of user time, from `time`), with
 nothing else running, and ended in SIGNOFF OPEN for `signoff/aegen.toml`,
 with every failure on the pending list, and SIGNOFF PASS for
 `signoff/core.toml`. Most of it is the compression bench (4 min 42 s at tt
