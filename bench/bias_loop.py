@@ -1,4 +1,4 @@
-"""Phase margins of the two replica loops of pa_bias, in the whole amplifier."""
+"""Phase margins of the replica loops of pa_bias and the driver's common-mode loop."""
 
 import os
 import subprocess
@@ -11,14 +11,15 @@ from measure.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# replica drain and the loop amplifier output that it steers
-LOOPS = {"n": ("dn", "fn"), "p": ("dp", "fp")}
+# per loop: cell, sensed node, and the loop amplifier node on the sensing device's channel
+LOOPS = {"n": ("pa_bias", "dn", "fn"), "p": ("pa_bias", "dp", "fp"),
+         "drv": ("pa_driver", "cm", "ca")}
 
 
 def build_deck(folder):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    for side, (drain, amplifier) in LOOPS.items():
-        netlist = open_gate(netlist, "pa_bias", drain, amplifier, f"vprobe_{side}")
+    for name, (cell, sensed, amplifier) in LOOPS.items():
+        netlist = open_gate(netlist, cell, sensed, amplifier, f"vprobe_{name}")
     (folder / "cells_open.spice").write_text(netlist)
 
     template = (ROOT / "bench" / "bias_loop.sp").read_text().replace("$ROOT", str(ROOT))
@@ -43,11 +44,12 @@ def figures():
     build_deck(folder)
     simulate(folder)
     margins = []
-    for side in LOOPS:
-        data = table(f"bias_loop_{side}.txt")
-        pm, ugf = phase_margin(data["frequency"], data[f"loop_{side}"])
-        emit(f"pm_vb{side}_deg", pm)
-        emit(f"ugf_vb{side}_mhz", ugf / 1e6)
+    for name in LOOPS:
+        data = table(f"bias_loop_{name}.txt")
+        pm, ugf = phase_margin(data["frequency"], data[f"loop_{name}"])
+        label = "drv_cm" if name == "drv" else f"vb{name}"
+        emit(f"pm_{label}_deg", pm)
+        emit(f"ugf_{label}_mhz", ugf / 1e6)
         margins.append(pm)
     emit("pm_deg", min(margins))
 

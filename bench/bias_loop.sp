@@ -1,8 +1,9 @@
-* Aegen bias loops: return ratio of the vbn and vbp loops in pa_bias
+* Aegen bias loops: return ratio of the vbn and vbp loops in pa_bias and of
+* the driver's common-mode loop
 * A unit AC voltage is injected at each loop's probe in turn, in the whole
 * amplifier with all four stages on, so the lines carry their real loads.
 * bench/bias_loop.py places each probe at its loop amplifier's gate input,
-* whose impedance is far above the replica drain's, so the voltage-injection
+* whose impedance is far above the sensed node's, so the voltage-injection
 * ratio is the loop gain.
 .include $ROOT/bench/package.spice
 .include $ROOT/cells/aegen_pa.spice
@@ -23,5 +24,11 @@ alter @v.xdut.xbias.vprobe_p[acmag] = 1
 ac dec 40 1k 10g
 let loop_p = -v(xdut.xbias.dp)/v(xdut.xbias.dp_sense)
 wrdata bias_loop_p.txt loop_p
+
+alter @v.xdut.xbias.vprobe_p[acmag] = 0
+alter @v.xdut.xdriver.vprobe_drv[acmag] = 1
+ac dec 40 1k 10g
+let loop_drv = -v(xdut.xdriver.cm)/v(xdut.xdriver.cm_sense)
+wrdata bias_loop_drv.txt loop_drv
 .endc
 .end

@@ -1,51 +1,76 @@
 """P1dB, drain efficiency and back-off efficiency from the compression bench."""
 
+import os
+
 import numpy as np
 
 from bench.figures import FIN, R_LOAD, emit, main, table
-from measure.compression import at_output, p1db
-from measure.power import cycle_mean, dbm, fundamental, sine_power, window
+from measure.compression import at_input, at_output, gain_rise, p1db
+from measure.power import cycle_mean, dbm, fundamental, peak, peak_to_peak, sine_power
+from measure.staircase import find_steps
 from measure.waves import MeasureError
 
-T_REF = 20e-9
-T_STEP = 5e-9
-T_LEAD = 30e-9
 CYCLES = 8
-STEPS = 33
+SOURCE_OHM = 100.0
+TOP_DBM = 10.0
+BACKOFF_DB = 6.0
 VDD_ENV = "SIGNOFF_VDD"
-
-
-def drive_points():
-    """Input power and the end time of every step of the staircase."""
-    pin = [-20.0] + [-6.0 + 0.5 * n for n in range(STEPS)]
-    ends = [T_REF] + [T_REF + T_LEAD + (n + 1) * T_STEP for n in range(STEPS)]
-    return np.array(pin), np.array(ends)
+RAILS = ["i(vsup_pa1)", "i(vsup_pa2)", "i(vsup_pa3)", "i(vsup_pa4)", "i(vsup_bias)"]
+# the pull-up of one driver side, its two PMOS arrays
+PULL_UP = ["@m.xdut.xdriver.xside_p.xmp1.msky130_fd_pr__pfet_01v8[id]",
+           "@m.xdut.xdriver.xside_p.xmp2.msky130_fd_pr__pfet_01v8[id]"]
 
 
 def supply():
-    import os
     value = os.environ.get(VDD_ENV)
     if value is None:
         raise MeasureError(f"{VDD_ENV} is not set, so DC power can't be computed")
     return float(value)
 
 
-def sweep(wave, vdd):
-    """Per step: output power, DC power of the stages and bias, and of the driver."""
+def steps(wave):
+    """Drive in dBm and window end of every step, from the envelope the deck ran.
+
+    Every step must hold two windows, the measured one and the one before it
+    that the settling drift is compared with.
+    """
+    pin, ends = find_steps(wave["time"], wave["v(rf_env)"], FIN, 2 * CYCLES, SOURCE_OHM)
+    if pin[-1] < TOP_DBM - 0.01:
+        raise MeasureError(f"the staircase stops at {pin[-1]:.2f} dBm, under {TOP_DBM:g} dBm")
+    return pin, ends
+
+
+def output_dbm(wave, ends, earlier=0):
+    """Load power of every step, over the last cycles or over the window `earlier` cycles before."""
     t = wave["time"]
-    pin, ends = drive_points()
-    if t[-1] < ends[-1] * (1 - 1e-6):
-        raise MeasureError(f"the run ends at {t[-1]:g} s, before the last step at {ends[-1]:g} s")
-    rails = ["i(vsup_pa1)", "i(vsup_pa2)", "i(vsup_pa3)", "i(vsup_pa4)", "i(vsup_bias)"]
-    pout, pdc, pdrv = [], [], []
-    for end in ends:
-        end = min(end, t[-1])
-        amplitude = fundamental(t, wave["v(rf_load)"], FIN, end, CYCLES)
-        pout.append(dbm(sine_power(amplitude, R_LOAD)))
-        # supply currents flow out of the sources' positive pins, so they read negative
-        pdc.append(-vdd * sum(cycle_mean(t, wave[name], FIN, end, CYCLES) for name in rails))
-        pdrv.append(-vdd * cycle_mean(t, wave["i(vsup_drv)"], FIN, end, CYCLES))
-    return pin, ends, np.array(pout), np.array(pdc), np.array(pdrv)
+    shift = earlier / FIN
+    return np.array([dbm(sine_power(fundamental(t, wave["v(rf_load)"], FIN, end - shift, CYCLES), R_LOAD))
+                     for end in ends])
+
+
+def dc_power(wave, ends, vdd):
+    """DC power of every step, of the stages and bias and of the driver."""
+    t = wave["time"]
+    # supply currents flow out of the sources' positive pins, so they read negative
+    pdc = [-vdd * sum(cycle_mean(t, wave[name], FIN, end, CYCLES) for name in RAILS) for end in ends]
+    pdrv = [-vdd * cycle_mean(t, wave["i(vsup_drv)"], FIN, end, CYCLES) for end in ends]
+    return np.array(pdc), np.array(pdrv)
+
+
+def compression_point(pin, pout):
+    """Gain at the reference step, the lowest, and (pin, pout) at P1dB."""
+    gain_ref = float(pout[0] - pin[0])
+    pin_1db, pout_1db = p1db(pin, pout, gain_ref)
+    return gain_ref, pin_1db, pout_1db
+
+
+def drift_db(late, early):
+    """Largest change of a per-step figure from the window before the last one to the last."""
+    late = np.asarray(late, dtype=float)
+    early = np.asarray(early, dtype=float)
+    if late.shape != early.shape or late.size == 0 or not np.all(np.isfinite(late - early)):
+        raise MeasureError("the two windows' figures must be finite and of equal length")
+    return float(np.max(np.abs(late - early)))
 
 
 def efficiency(pout_dbm, pdc_watts):
@@ -55,13 +80,14 @@ def efficiency(pout_dbm, pdc_watts):
 def figures():
     vdd = supply()
     full = table("compression_k4.txt")
-    pin, ends, pout, pdc, pdrv = sweep(full, vdd)
-    gain_ref = pout[0] - pin[0]
+    pin, ends = steps(full)
+    pout = output_dbm(full, ends)
+    pdc, pdrv = dc_power(full, ends, vdd)
+    gain_ref, pin_1db, pout_1db = compression_point(pin, pout)
     emit("gain_ref_db", gain_ref)
-
-    pin_1db, pout_1db = p1db(pin, pout, gain_ref)
     emit("pin_p1db_dbm", pin_1db)
     emit("p1db_dbm", pout_1db)
+    emit("gain_rise_db", gain_rise(pin, pout, gain_ref, pin_1db))
 
     de = efficiency(pout, pdc)
     de_all = efficiency(pout, pdc + pdrv)
@@ -70,31 +96,42 @@ def figures():
     emit("de_driver_p1db_pct", de_all_p1db)
     emit("driver_p1db_ma", drv_ma)
 
-    # rail ripple and gate swing of stage 1 over the step nearest P1dB
+    # rails, driver current and gate swing over the step nearest P1dB
     t = full["time"]
-    nearest = int(np.argmin(np.abs(pin - pin_1db)))
-    end = min(ends[nearest], t[-1])
-    _, rail = window(t, full["v(vdd_pa1)"] - full["v(vss_pa1)"], FIN, end, CYCLES)
-    emit("rail_ripple_mv", 1e3 * (np.max(rail) - np.min(rail)))
+    end = ends[int(np.argmin(np.abs(pin - pin_1db)))]
+    # The supply current behind the bond wire misses the bypass's share, so the
+    # pull-up's peak is read at the devices themselves.
+    pull_up = np.abs(sum(full[name] for name in PULL_UP))
+    emit("driver_peak_ma", 1e3 * peak(t, pull_up, FIN, end, CYCLES))
+    emit("driver_swing_v", abs(fundamental(t, full["v(xdut.drv_p)"], FIN, end, CYCLES)))
+    emit("rail_ripple_mv", 1e3 * peak_to_peak(t, full["v(vdd_pa1)"] - full["v(vss_pa1)"], FIN, end, CYCLES))
+    emit("drv_rail_ripple_mv", 1e3 * peak_to_peak(t, full["v(vdd_drv)"] - full["v(vss_drv)"], FIN, end, CYCLES))
     for gate in ("gn_p", "gp_p"):
-        _, v = window(t, full[f"v(xdut.xstage1.{gate})"], FIN, end, CYCLES)
-        emit(f"gate_{gate}_swing_v", np.max(v) - np.min(v))
+        emit(f"gate_{gate}_swing_v", peak_to_peak(t, full[f"v(xdut.xstage1.{gate})"], FIN, end, CYCLES))
 
-    # two stages on, output 6 dB under the four-stage P1dB
+    # two stages on
     half = table("compression_k2.txt")
-    pin2, _, pout2, pdc2, pdrv2 = sweep(half, vdd)
-
-    # output at the top of the staircase, +10 dBm in, with four and two on
+    pin2, ends2 = steps(half)
+    pout2 = output_dbm(half, ends2)
+    pdc2, pdrv2 = dc_power(half, ends2, vdd)
     emit("pout_top_k4_dbm", pout[-1])
     emit("pout_top_k2_dbm", pout2[-1])
 
-    target = pout_1db - 6.0
-    pin_back, de_back, de_back_all = at_output(
-        pin2, pout2, target, efficiency(pout2, pdc2), efficiency(pout2, pdc2 + pdrv2))
+    target = pout_1db - BACKOFF_DB
+    de2 = efficiency(pout2, pdc2)
+    pin_back, de_back, de_back_all = at_output(pin2, pout2, target, de2, efficiency(pout2, pdc2 + pdrv2))
     emit("pin_backoff_dbm", pin_back)
     emit("pout_backoff_dbm", target)
     emit("de_backoff_pct", de_back)
     emit("de_driver_backoff_pct", de_back_all)
+
+    pout_full, de_full = at_input(pin2, pout2, pin_1db, de2)
+    emit("pout_backoff_full_dbm", pout_full)
+    emit("de_backoff_full_pct", de_full)
+
+    # output change over each step's last two windows, both runs
+    emit("settle_drift_db", max(drift_db(pout, output_dbm(full, ends, CYCLES)),
+                                drift_db(pout2, output_dbm(half, ends2, CYCLES))))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 * Aegen function: output power at full drive with 4, 3, 2 and 1 stages on
-.param pin_dbm = 6
+* Full drive is +8 dBm at every corner, 2 dB over the highest input P1dB of the
+* compression bench (5.8 dBm, ss_hot).
+.param pin_dbm = 8
 .include $ROOT/bench/package.spice
 .include $ROOT/cells/aegen_pa.spice
 venv rf_env 0 {sqrt(800*1e-3*10**(pin_dbm/10))}

@@ -1,4 +1,4 @@
-"""Real-number model: fitted to transistor ramps at this corner, then checked against them."""
+"""Real-number model: fitted to transistor ramps at this corner, then checked against the staircase."""
 
 import os
 import subprocess
@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bench.compression import compression_point as staircase_point
+from bench.compression import output_dbm, steps
 from bench.figures import FIN, R_LOAD, emit, main, run_dir
 from measure import rapp
 from measure.compression import at_output, p1db
@@ -21,9 +23,10 @@ BACKOFF_DB = 6.0
 
 # Drive ramp, linear in dB, after a lead at the lowest drive that is not fitted
 # because the output takes a few cycles to build up from rest. The ramp is not
-# static. At tt its P1dB is 4.4 dBm at 150 ns and 7.0 dBm at 240 ns, against
-# 8.8 dBm on the compression bench's staircase, because the driver's
-# envelope-following bias lags the drive. 150 ns is what the CI budget allows.
+# static, because the driver's envelope-following bias lags the drive, so its
+# P1dB falls short of the static one. The model's P1dB is therefore judged
+# against the compression bench's staircase, and the ramp's is printed only
+# for comparison. 150 ns is what the CI budget allows.
 P_LOW = -25.0
 P_HIGH = 10.0
 T_LEAD = 2e-9
@@ -33,6 +36,9 @@ MAX_STEP = "8p"
 # model sweeps
 MODEL_STEP_DB = 0.05
 TONE_SAMPLES = 1024
+
+# the staircase runs at the compression bench's own time step
+STAIRCASE_STEP = "4p"
 
 SUPPLIES = ["vsup_pa1", "vsup_pa2", "vsup_pa3", "vsup_pa4", "vsup_drv", "vsup_bias"]
 
@@ -54,6 +60,26 @@ save v(rf_load) {saves}
 tran {step} {t_stop} 0 {step}
 let idd = -({currents})
 wrdata ramp_k{k}.txt v(rf_load) idd
+.endc
+.end
+"""
+
+# The staircase comes first, so that a dwell set in the header overrides its own.
+STAIRCASE_DECK = """\
+* Aegen model bench: compression bench's drive staircase with four stages on
+.include {root}/bench/staircase.spice
+.include {header}
+.include {netlist}
+.include {root}/bench/package.spice
+.include {root}/cells/aegen_pa.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_env) v(rf_load)
+tran {step} $&t_stop 0 {step}
+wrdata staircase_k4.txt v(rf_env) v(rf_load)
 .endc
 .end
 """
@@ -146,14 +172,29 @@ def run(command, folder, log, timeout):
     return result.returncode, output
 
 
-def simulate(folder, k):
-    deck = write_deck(folder, k)
-    code, output = run(["ngspice", "-b", deck.name], folder, f"ramp_k{k}.log", 1800)
+def ngspice(folder, deck, name):
+    code, output = run(["ngspice", "-b", deck.name], folder, f"{name}.log", 1800)
     errors = [line for line in output.splitlines()
               if line.strip().lower().startswith("error") or "timestep too small" in line.lower()]
     if code != 0 or errors:
         raise MeasureError(f"ngspice failed on {deck.name}: {errors[:3] or code}")
-    return read_wrdata(folder / f"ramp_k{k}.txt")
+    return read_wrdata(folder / f"{name}.txt")
+
+
+def simulate(folder, k):
+    return ngspice(folder, write_deck(folder, k), f"ramp_k{k}")
+
+
+def staircase(folder):
+    """P1dB of the transistors on the compression bench's staircase, four stages on."""
+    deck = folder / "staircase_k4.sp"
+    deck.write_text(STAIRCASE_DECK.format(
+        root=ROOT, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        step=STAIRCASE_STEP))
+    wave = ngspice(folder, deck, "staircase_k4")
+    pin, ends = steps(wave)
+    _, pin_1db, pout_1db = staircase_point(pin, output_dbm(wave, ends))
+    return pin_1db, pout_1db
 
 
 def cycles(wave):
@@ -234,7 +275,7 @@ def figures():
         pin, response, current = cycles(simulate(folder, k))
         fits[k] = rapp.fit(emf(pin), response, current)
         if k == 4:
-            pin_transistor, p1db_transistor = compression_point(pin, load_dbm(response))
+            _, p1db_ramp = compression_point(pin, load_dbm(response))
 
         emit(f"gain_k{k}_db", power_gain_db(fits[k].gain))
         emit(f"psat_k{k}_dbm", load_dbm(fits[k].v_sat))
@@ -243,13 +284,15 @@ def figures():
         emit(f"idle_k{k}_ma", 1e3 * fits[k].i_idle)
         emit(f"fit_k{k}_db", fits[k].error_db)
 
-    # model against the k = 4 ramp
+    # model against the transistors' staircase, k = 4
+    pin_transistor, p1db_transistor = staircase(folder)
     compile_model(folder)
     write_params(folder / "model_params.txt", fits)
     pin, pout = model_ramp(folder, 4)
     _, p1db_model = compression_point(pin, pout)
     emit("p1db_transistor_dbm", p1db_transistor)
     emit("pin_p1db_transistor_dbm", pin_transistor)
+    emit("p1db_ramp_dbm", p1db_ramp)
     emit("p1db_model_dbm", p1db_model)
     emit("p1db_offset_db", p1db_model - p1db_transistor)
     emit("p1db_error_db", abs(p1db_model - p1db_transistor))

@@ -3,7 +3,7 @@
 import numpy as np
 
 from bench.figures import FIN, emit, main, table
-from measure.stability import rollett, worst
+from measure.stability import gain_peak, rollett, worst
 from measure.waves import MeasureError
 
 F_LOW = 0.1e9
@@ -32,6 +32,11 @@ def figures():
         if k == 4:
             emit("s21_db", np.interp(FIN, f, s21_db))
             emit("s11_db", np.interp(FIN, f, 20 * np.log10(np.abs(s[0]))))
+    band = table("sparam_band.txt")
+    f_peak, s21_peak = gain_peak(band["frequency"], 20 * np.log10(np.abs(band["S_2_1"])))
+    emit("f_peak_ghz", f_peak / 1e9)
+    emit("s21_peak_db", s21_peak)
+
     k_min, delta_max = worst(k_sets, delta_sets)
     emit("k_min", k_min)
     emit("delta_max", delta_max)

@@ -11,6 +11,10 @@ set wr_vecnames
 sp dec 40 100meg 25g
 wrdata sparam_k4.txt S_1_1 S_1_2 S_2_1 S_2_2
 
+* 10 MHz steps around the band, for the gain peak
+sp lin 181 1.5g 3.3g
+wrdata sparam_band.txt S_2_1
+
 alterparam en4_from = 0
 alterparam en4_to = 0
 reset

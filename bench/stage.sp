@@ -41,10 +41,8 @@ xstage1 drv_p drv_n out1_p out1_n en vbn vdd_pa1 vss_pa1 pa_stage
 xstage2 drv_p drv_n out2_p out2_n en vbn vdd_pa2 vss_pa2 pa_stage
 xstage3 drv_p drv_n out3_p out3_n en vbn vdd_pa3 vss_pa3 pa_stage
 xstage4 drv_p drv_n out4_p out4_n en vbn vdd_pa4 vss_pa4 pa_stage
-xbypass1 vdd_pa1 vss_pa1 pa_bypass
-xbypass2 vdd_pa2 vss_pa2 pa_bypass
-xbypass3 vdd_pa3 vss_pa3 pa_bypass
-xbypass4 vdd_pa4 vss_pa4 pa_bypass
+* the bypass's driver branches have no driver here, so they sit on ground
+xbypass vdd_pa1 vss_pa1 vdd_pa2 vss_pa2 vdd_pa3 vss_pa3 vdd_pa4 vss_pa4 0 0 pa_bypass
 xcombiner out1_p out1_n out2_p out2_n out3_p out3_n out4_p out4_n rf_out rf_gnd pa_combiner
 lw_out rf_out w_out 1n
 rw_out w_out rf_load 0.5

@@ -16,13 +16,8 @@ xstage2 drv_p drv_n out2_p out2_n en2 vbn vdd_pa2 vss_pa2 pa_stage
 xstage3 drv_p drv_n out3_p out3_n en3 vbn vdd_pa3 vss_pa3 pa_stage
 xstage4 drv_p drv_n out4_p out4_n en4 vbn vdd_pa4 vss_pa4 pa_stage
 
-xbypass1 vdd_pa1 vss_pa1 pa_bypass
-xbypass2 vdd_pa2 vss_pa2 pa_bypass
-xbypass3 vdd_pa3 vss_pa3 pa_bypass
-xbypass4 vdd_pa4 vss_pa4 pa_bypass
-
-* the driver's class-AB current needs its own bypass, the fifth 4 pF of 20
-xbypass_drv vdd_drv vss_drv pa_bypass
+* 20 pF of bypass: 1.5 pF on each stage rail, 14 pF on the driver's
+xbypass vdd_pa1 vss_pa1 vdd_pa2 vss_pa2 vdd_pa3 vss_pa3 vdd_pa4 vss_pa4 vdd_drv vss_drv pa_bypass
 
 * bias lines, about 400 um each
 cwire_vbn vbn vss 40f

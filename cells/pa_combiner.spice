@@ -1,19 +1,18 @@
 * pa_combiner: lumped model of four transformers, secondaries in series
 
 * one transformer: k = 0.75, Q = 12 per winding at 2.4 GHz.
-* The primary has 7.2 times the secondary's inductance, so the effective
-* ratio with the magnetising inductance tuned out is m = 0.28 and each primary
-* sees 50 / (k m^2), 159 ohm with four stages on and 638 ohm with one.
+* The primary has 3.9 times the secondary's inductance, so the effective
+* ratio with the magnetising inductance tuned out is m = 0.38 and each primary
+* sees 50 / (k m^2), 87 ohm with four stages on and 346 ohm with one.
 .subckt pa_combiner_transformer p n s_top s_bottom gnd
-lp p pr 5.4n
-rp pr n 6.8
+lp p pr 2.93n
+rp pr n 3.68
 ls s_top sr 0.752n
 rs sr sc 0.945
 kt lp ls 0.75
 
-* primary tuning, 0.15 pF: the stage's drain and neutralisation capacitance
-* does most of the resonating of the 5.4 nH at 2.4 GHz
-xcp p n sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* primary tuning, 0.75 pF, with the stage's drain and neutralisation capacitance
+xcp p n sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 
 * secondary tuning, 5.3 pF: the leakage (1 - k^2) Ls plus a quarter of the
 * 2 nH of the rf_out and rf_gnd bond wires, so the chain stays resonant

@@ -34,6 +34,40 @@ def p1db(pin_dbm, pout_dbm, ref_gain_db=None):
     return float(pin_compressed), float(pin_compressed + target)
 
 
+def gain_rise(pin_dbm, pout_dbm, ref_gain_db, pin_limit_dbm):
+    """Largest rise in dB of the gain above ref_gain_db at drives up to pin_limit_dbm.
+
+    The rise is zero when the gain never exceeds the reference there.
+    """
+    pin, pout = _curve(pin_dbm, pout_dbm)
+    reference = real_number(ref_gain_db, "ref_gain_db")
+    limit = real_number(pin_limit_dbm, "pin_limit_dbm")
+    below = pin <= limit
+    if not below.any():
+        raise MeasureError(f"no drive point at or below {limit:.2f} dBm (lowest {pin[0]:g} dBm)")
+    gain = pout[below] - pin[below]
+    return max(0.0, float(np.max(gain - reference)))
+
+
+def at_input(pin_dbm, pout_dbm, target_dbm, *companions):
+    """Interpolate the output, and each companion, at the drive target_dbm.
+
+    Returns a tuple of the output in dBm followed by each companion, all
+    interpolated linearly between the two bracketing drive points.
+    """
+    pin, pout = _curve(pin_dbm, pout_dbm)
+    target = real_number(target_dbm, "target_dbm")
+    if not pin[0] <= target <= pin[-1]:
+        raise MeasureError(f"{target:.2f} dBm lies outside the drive, {pin[0]:g} to {pin[-1]:g} dBm")
+    values = [pout]
+    for index, companion in enumerate(companions):
+        companion = real_array(companion, f"companion {index}")
+        if companion.shape != pin.shape:
+            raise MeasureError(f"companion {index} has {companion.size} values for {pin.size} points")
+        values.append(companion)
+    return tuple(float(np.interp(target, pin, value)) for value in values)
+
+
 def at_output(pin_dbm, pout_dbm, target_dbm, *companions):
     """Interpolate the drive where the output first reaches target_dbm.
 

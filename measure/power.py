@@ -45,6 +45,18 @@ def cycle_mean(t, y, f0, t_end, cycles):
     return float(_integral(t_window, y_window) / (t_window[-1] - t_window[0]))
 
 
+def peak(t, y, f0, t_end, cycles):
+    """Largest value of y over the window, edges included."""
+    _, y_window = window(t, y, f0, t_end, cycles)
+    return float(np.max(y_window))
+
+
+def peak_to_peak(t, y, f0, t_end, cycles):
+    """Largest minus smallest value of y over the window."""
+    _, y_window = window(t, y, f0, t_end, cycles)
+    return float(np.max(y_window) - np.min(y_window))
+
+
 def fundamental(t, y, f0, t_end, cycles):
     """Peak complex amplitude of the f0 component over the window."""
     return harmonic(t, y, f0, 1, t_end, cycles)

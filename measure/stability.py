@@ -56,6 +56,31 @@ def worst(k_sets, delta_sets):
     return float(k_min), float(delta_max)
 
 
+def gain_peak(frequency, gain_db):
+    """Return (frequency, gain) of the highest point of a gain curve.
+
+    The peak is refined by a parabola through the highest sample and its two
+    neighbours. A highest sample at either end of the sweep is no peak, and
+    raises MeasureError.
+    """
+    f = _real_vector(frequency, "frequency")
+    g = _real_vector(gain_db, "gain")
+    if len(f) != len(g):
+        raise MeasureError(f"{len(f)} frequencies but {len(g)} gain values")
+    if len(f) < 3 or not np.all(np.diff(f) > 0):
+        raise MeasureError("a gain peak needs three or more rising frequencies")
+    top = int(np.argmax(g))
+    if top == 0 or top == len(g) - 1:
+        raise MeasureError(f"the gain is highest at the sweep's edge, {f[top]:g} Hz")
+
+    # vertex of the parabola through three points
+    x = f[top - 1:top + 2]
+    y = g[top - 1:top + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    offset = -b / (2 * a)
+    return float(x[1] + offset), float(c + b * offset + a * offset**2)
+
+
 def _complex_array(values, name):
     try:
         array = np.atleast_1d(np.asarray(values, dtype=complex))

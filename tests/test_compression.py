@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.compression import at_output, p1db
+from measure.compression import at_input, at_output, gain_rise, p1db
 from measure.waves import MeasureError
 
 # tanh amplifier: small-signal voltage gain 4 (12.04 dB), 1 V saturation, 50 ohm
@@ -165,3 +165,62 @@ def test_at_output_bad_companion_raises():
         at_output([0.0, 1.0, 2.0], [0.0, 4.0, 8.0], 5.0, [1.0, 2.0])
     with pytest.raises(MeasureError):
         at_output([0.0, 1.0, 2.0], [0.0, 4.0, 8.0], 5.0, [1.0, math.nan, 3.0])
+
+
+# gain rise
+
+@pytest.mark.parametrize("gain, expected", [
+    ([10.0, 10.2, 10.5, 9.6, 8.9], 0.5),
+    ([10.0, 10.5, 10.2, 9.6, 8.9], 0.5),
+    ([10.0, 9.2, 10.3, 9.6, 8.9], 0.3),     # a dip below the reference is no rise
+    ([10.0, 9.8, 9.5, 9.2, 8.9], 0.0),
+])
+def test_gain_rise(gain, expected):
+    pin = np.array([-20.0, -6.0, -4.0, -2.0, 0.0])
+    assert gain_rise(pin, pin + np.array(gain), 10.0, -1.0) == pytest.approx(expected, abs=1e-12)
+
+
+def test_gain_rise_stops_at_the_limit():
+    pin = np.array([-20.0, -6.0, -4.0, -2.0, 0.0])
+    pout = pin + np.array([10.0, 10.2, 9.5, 11.0, 8.0])
+    assert gain_rise(pin, pout, 10.0, -3.0) == pytest.approx(0.2, abs=1e-12)
+    assert gain_rise(pin, pout, 10.0, -2.0) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_gain_rise_against_a_lower_reference():
+    pin = np.array([-20.0, -6.0, -4.0])
+    pout = pin + np.array([10.0, 10.2, 9.5])
+    assert gain_rise(pin, pout, 9.0, 0.0) == pytest.approx(1.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("pin, pout, reference, limit", [
+    ([-20.0, -6.0], [-10.0, 4.0], 10.0, -25.0),           # no point under the limit
+    ([-20.0, -6.0], [-10.0, math.nan], 10.0, 0.0),
+    ([-20.0, -6.0], [-10.0, 4.0], math.nan, 0.0),
+    ([-20.0, -6.0, -8.0], [-10.0, 4.0, 2.0], 10.0, 0.0),  # unsorted
+])
+def test_gain_rise_bad_input_raises(pin, pout, reference, limit):
+    with pytest.raises(MeasureError):
+        gain_rise(pin, pout, reference, limit)
+
+
+# output at a drive
+
+def test_at_input_interpolates_output_and_companions():
+    pin = np.array([-6.0, -5.0, -4.0])
+    pout = np.array([6.0, 6.8, 7.2])
+    efficiency = np.array([20.0, 30.0, 34.0])
+    assert at_input(pin, pout, -4.25, efficiency) == pytest.approx((7.1, 33.0), abs=1e-12)
+    assert at_input(pin, pout, -6.0) == pytest.approx((6.0,), abs=1e-12)
+    assert at_input(pin, pout, -4.0, efficiency) == pytest.approx((7.2, 34.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("target", [-6.01, -3.9, math.nan])
+def test_at_input_outside_the_drive_raises(target):
+    with pytest.raises(MeasureError):
+        at_input([-6.0, -5.0, -4.0], [6.0, 6.8, 7.2], target)
+
+
+def test_at_input_bad_companion_raises():
+    with pytest.raises(MeasureError):
+        at_input([-6.0, -5.0, -4.0], [6.0, 6.8, 7.2], -5.0, [1.0, 2.0])

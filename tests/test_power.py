@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.power import cycle_mean, dbm, fundamental, harmonic, sine_power, window
+from measure.power import cycle_mean, dbm, fundamental, harmonic, peak, peak_to_peak, sine_power, window
 from measure.waves import MeasureError
 
 F0 = 2.4e9
@@ -97,6 +97,37 @@ def test_cycle_mean_of_a_ramp():
     t = uneven_grid(10 * PERIOD)
     y = 2e9 * t
     assert cycle_mean(t, y, F0, 9 * PERIOD, 4) == pytest.approx(2e9 * 7 * PERIOD, rel=1e-9)
+
+
+# peak and swing
+
+def test_peak_and_swing_take_the_last_cycles():
+    t = uneven_grid(40 * PERIOD, points_per_period=200)
+    y = stepped_signal(t, 20 * PERIOD)
+    # late: 0.25 + 0.3 cos, early: 1.0 + 0.8 cos
+    assert peak(t, y, F0, 39.6 * PERIOD, 10) == pytest.approx(0.55, abs=1e-3)
+    assert peak(t, y, F0, 18.6 * PERIOD, 10) == pytest.approx(1.8, abs=1e-3)
+    assert peak(t, -y, F0, 39.6 * PERIOD, 10) == pytest.approx(0.05, abs=1e-3)
+    assert peak_to_peak(t, y, F0, 39.6 * PERIOD, 10) == pytest.approx(0.6, abs=2e-3)
+    assert peak_to_peak(t, y, F0, 18.6 * PERIOD, 10) == pytest.approx(1.6, abs=2e-3)
+
+
+def test_peak_counts_a_spike_in_the_window_only():
+    t = np.linspace(0, 10 * PERIOD, 2001)
+    y = np.zeros_like(t)
+    y[300] = 2.0
+    y[1500] = 0.7
+    assert peak(t, y, F0, 10 * PERIOD, 4) == pytest.approx(0.7)
+    assert peak(t, y, F0, 5 * PERIOD, 4) == pytest.approx(2.0)
+    assert peak_to_peak(t, -y, F0, 10 * PERIOD, 4) == pytest.approx(0.7)
+
+
+def test_peak_outside_the_record_raises():
+    t = uneven_grid(10 * PERIOD)
+    with pytest.raises(MeasureError):
+        peak(t, np.ones_like(t), F0, 11 * PERIOD, 2)
+    with pytest.raises(MeasureError):
+        peak_to_peak(t, np.ones_like(t)[:-1], F0, 9 * PERIOD, 2)
 
 
 # Fourier components

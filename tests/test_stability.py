@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.stability import rollett, worst
+from measure.stability import gain_peak, rollett, worst
 from measure.waves import MeasureError
 
 FREQUENCIES = np.array([0.1e9, 1e9, 2.4e9, 10e9, 20e9])
@@ -88,3 +88,39 @@ def test_worst_of_one_pattern():
 def test_worst_bad_input_raises(k_sets, delta_sets):
     with pytest.raises(MeasureError):
         worst(k_sets, delta_sets)
+
+
+def test_peak_of_a_parabola():
+    # gain 10 - 40 (f - 2.43 GHz)^2 in dB, f in GHz, sampled every 100 MHz
+    f = np.arange(1.5e9, 3.31e9, 0.1e9)
+    gain = 10 - 40 * ((f - 2.43e9) / 1e9) ** 2
+    f_peak, g_peak = gain_peak(f, gain)
+    assert f_peak == pytest.approx(2.43e9, rel=1e-9)
+    assert g_peak == pytest.approx(10.0, abs=1e-9)
+
+
+def test_peak_on_either_side():
+    # mirrored curves put the peak below and above the middle sample
+    f = np.linspace(2.0e9, 2.8e9, 9)
+    low = 5 - ((f - 2.34e9) / 1e8) ** 2
+    high = 5 - ((f - 2.46e9) / 1e8) ** 2
+    assert gain_peak(f, low)[0] == pytest.approx(2.34e9, rel=1e-9)
+    assert gain_peak(f, high)[0] == pytest.approx(2.46e9, rel=1e-9)
+
+
+def test_peak_at_the_edge_fails():
+    f = np.linspace(2.0e9, 2.8e9, 9)
+    with pytest.raises(MeasureError, match="edge"):
+        gain_peak(f, -f / 1e9)
+    with pytest.raises(MeasureError, match="edge"):
+        gain_peak(f, f / 1e9)
+
+
+def test_peak_needs_matching_finite_data():
+    f = np.linspace(2.0e9, 2.8e9, 9)
+    with pytest.raises(MeasureError):
+        gain_peak(f, np.ones(8))
+    with pytest.raises(MeasureError):
+        gain_peak(f, np.where(f > 2.4e9, np.nan, 1.0))
+    with pytest.raises(MeasureError):
+        gain_peak(f[::-1], np.ones(9))
