@@ -2,11 +2,14 @@ Aegen datasheet
 ===============
 
 Aegen is a 2.4 GHz linear power-amplifier driver for a SKY130 Bluetooth Low
-Energy and IEEE 802.15.4 transceiver. A differential class-AB driver feeds
+Energy and IEEE 802.15.4 transceiver. A complementary class-AB driver feeds
 four class-AB push-pull stages, and each stage drives the primary of its own
 transformer. The four secondaries are in series into the 50 ohm load, so the
 stage voltages add. Output power is backed off by switching whole stages
-off: an off stage shorts its primary, and the output falls by the square of
+off: an off stage shorts its primary with a 160 um NMOS across it, keeps its
+output NMOS gates at ``vbn`` and pulls its PMOS gates to its rail, so it
+draws no current and its secondary stays in the chain. The output falls by
+the square of
 the number of stages on, for steps of 2.5, 6 and 12 dB. A sequencer turns a
 back-off code into the four stage enables, one stage at a time.
 
@@ -21,7 +24,7 @@ Pins
 =================================== ========= ==============================================
 pin                                 direction description
 =================================== ========= ==============================================
-``rf_inp``, ``rf_inn``              input     differential RF input, 100 ohm, AC-coupled
+``rf_inp``, ``rf_inn``              input     differential RF input, AC-coupled (see below)
 ``en1`` to ``en4``                  input     stage enables, 1.8 V CMOS, high turns a stage on
 ``rf_out``                          output    single-ended output into 50 ohm
 ``rf_gnd``                          ground    cold end of the secondary chain
@@ -39,9 +42,16 @@ supply                     1.62 to 1.98 V, 1.8 V typical
 temperature                -40 to 85 C
 carrier                    2.4 GHz
 source                     100 ohm differential
+full drive                 +8 dBm available from the source, at every corner
+input impedance            391 ohm in parallel with 0.70 pF across the pins
+                           (1.40 pF a side), tt at 2.4 GHz; S11 is -2.1 dB at
+                           tt and -1.9 to -2.4 dB over the corners, because
+                           the input is fed on chip and its legs are set for
+                           gain
 load                       50 ohm, through a 1 nH, Q 30 bond wire
 package                    1 nH, Q 30 bond wire on every supply and ground pad,
-                           20 pF of on-chip bypass (four stage rails, driver)
+                           20 pF of on-chip bypass: 14 pF on the driver's
+                           rail, 1.5 pF on each stage rail
 corners                    tt (1.8 V, 27 C); ss with res and cap high at 1.62 V,
                            -40 and 85 C; ff with res and cap low at 1.98 V,
                            -40 and 85 C
@@ -93,7 +103,9 @@ Curves
 
 The curves are drawn by ``design/curves.py`` (``make curves``) from
 ``signoff sim`` runs at tt, with the extracted core, on the commit that adds
-this datasheet.
+this datasheet (2cd139b). They show the drive chain before the complementary
+driver, the 0.38 ratio and the bypass split, and have not been redrawn
+since.
 
 .. figure:: curve_power.png
 

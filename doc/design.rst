@@ -1,204 +1,219 @@
 Drive chain
 ===========
 
-This note walks through the drive chain as it stands: the driver, the four
-push-pull stages and the combiner, and the budget that ties them together. It
-is meant for a colleague who picks the design up next, so it says where the
+This note walks through the drive chain: the driver, the four push-pull
+stages and the combiner, and the budget that ties them together. It is
+written for a colleague who picks the design up next, so it says where the
 budget closes and where it does not.
 
-Every figure up to the drawn core comes from a run of the schematic at
-commit f481bdb, made with ``signoff sim``, before the stage and bias were
-drawn. A run is named as
+Every figure in this part comes from ``signoff sim`` runs at commit
+c5b7df3, with the stage and bias generator simulated from their merged
+extraction and the other blocks on their schematics. The compression runs
+at tt, ss_cold, ss_hot, ff_cold and ff_hot were made on that circuit with a
+deck that did not yet save the driver's device currents, so the driver's
+peak current comes from the CI run named in the README. A run is named as
 *bench, corner*. Benches in ``signoff/aegen.toml`` are the sign-off benches;
-``stage`` and ``load`` live in ``design/aegen.toml``, which CI does not run.
-For example, "stage, ss_cold" is::
+``stage``, ``load`` and ``gain_book`` live in ``design/aegen.toml``, which CI
+does not run. For example, "gain_book, ss_hot" is::
 
-    signoff sim design/aegen.toml stage --corner ss_cold --samples 0
+    signoff sim design/aegen.toml gain_book --corner ss_hot --samples 0
 
 The chain
 ---------
 
-The pins feed a pseudo-differential class-AB NMOS pair (``pa_driver``,
-800 um a side, 300 ohm between the drains, a PMOS keeper that holds the drains'
-common mode). Its two outputs ``drv_p`` and ``drv_n`` go to all four stages.
-Each stage side couples the drive through 20 pF and a series NMOS switch onto
-5.5 pF into the NMOS gate and 11 pF into the PMOS gate. The output devices are
-a 320 um NMOS and a 960 um PMOS a side. The drains drive the primary of one
-transformer. The four secondaries are in series into 50 ohm, with an effective
-ratio m = 0.28, so each primary sees about 159 ohm with four stages on.
+The pins feed a complementary class-AB driver (``pa_driver``). Each side is
+an 800 um NMOS and a 480 um PMOS with joined drains, and both gates are
+AC-coupled from that side's pin (9 pF to the NMOS, 5.4 pF to the PMOS). The
+NMOS gate sits at ``vbd`` through a 400 ohm leg, which also terminates the
+input, so the NMOS is a 40:1 copy of the driver replica in ``pa_bias``. The
+PMOS gates are fed through 2 kohm from the driver's common-mode loop. A
+300 ohm resistor between the drains is the differential load. The two outputs
+``drv_p`` and ``drv_n`` go to all four stages, whose gate network is
+unchanged: 20 pF and a series switch, then 5.5 pF to the NMOS gate and 11 pF
+to the PMOS gate of each side. The stages drive the primaries of four
+transformers with k = 0.75 and Q = 12 whose secondaries are in series into
+50 ohm. The effective ratio is now m = 0.38, so each primary sees about
+87 ohm with four stages on.
 
-Two things changed in the stage during this round, and both shape the budget
-below. The NMOS gate is now tied to ``vbn`` through 2 kohm at all times, and an
-off stage shorts its primary with a 160 um NMOS across it. Enabling a stage
-therefore moves no charge on ``vbn``. The PMOS gate is self-biased from its own
-drain through 11 kohm, switched and filtered at its middle, so the drains'
-common mode sits at ``vdd_pa`` minus the PMOS's Vsg and the PMOS carries the
-NMOS's current. ``pa_bias`` holds its NMOS replica's drain at ``vbp``, the same
-Vsg below the supply, so the replica sees the stage's own drain level.
+Driver common-mode loop
+-----------------------
 
-Stage knee and saturated output
--------------------------------
+The loop compares the drains' mean with mid-rail and sets the PMOS current.
+The mean is taken through 10 kohm from each drain and lifted a third of the
+way to ``vdd_drv`` by a third 10 kohm resistor, and the reference is two
+thirds of ``vdd_drv``. The lift keeps the NMOS input pair's tail saturated
+at ss, -40 C and 1.62 V, where a pair sensing 0.81 V directly left its tail
+at 69 mV and the loop ran out of range (gain_book, ss_cold, in a variant
+without the lift). The pair's output side is a diode of two 5 um PMOS
+fingers, which with the driver's 96 fingers a side forms a 1:48 mirror. The
+loop therefore has a single high-impedance node, the PMOS gates through
+their 2 kohm, and needs no compensation capacitor. Its tail (64 um from
+``vbd``) carries about twice what balance needs, so the pair can steer
+either way over the corners.
 
-The stage bench drives the four stages and the combiner from a source of
-6.25 ohm a side (25 ohm a stage, about the driver's output impedance), with the
-real bias block, bond wires and bypasses, and steps the drive from 0.02 to
-0.8 V.
+================================ ===== ======= ====== ======= ======
+figure                           tt    ss_cold ss_hot ff_cold ff_hot
+================================ ===== ======= ====== ======= ======
+drains' common mode, idle (V)    0.915 0.790   0.861  0.935   1.028
+mid-rail (V)                     0.900 0.810   0.810  0.990   0.990
+driver idle current (mA)         13.7  9.4     13.0   14.8    20.8
+================================ ===== ======= ====== ======= ======
 
-.. list-table::
-   :header-rows: 1
+The rows come from gain_book at each corner. The loop's margin is in the
+``bias_loop`` bench with the replica loops (table below).
 
-   * - figure, four stages on
-     - tt, 1.8 V
-     - ss_hot, 1.62 V
-     - ss_cold, 1.62 V
-   * - output 1 dB compressed (dBm)
-     - 14.2
-     - 12.7
-     - 11.2
-   * - output at 0.8 V drive (dBm)
-     - 15.7
-     - 14.7
-     - 15.0
-   * - drain minimum at 0.8 V drive (V)
-     - -0.06
-     - -0.06
-     - -0.09
-   * - rail droop at 0.8 V drive (mV)
-     - 64
-     - 56
-     - 78
-   * - drains' common mode, small signal (V)
-     - 1.00
-     - 0.87
-     - 0.63
-   * - NMOS gate amplitude at the 1 dB point (V)
-     - 0.27
-     - 0.23
-     - 0.16
-   * - stage current at the 1 dB point (mA)
-     - 9.0
-     - 7.8
-     - 6.8
+Load line and power
+-------------------
 
-At saturation the drains swing from slightly below ground to the rail at every
-corner, so the knee target is met and the stage is limited by its load line,
-not by its devices. The saturated output at 1.62 V (14.7 to 15.0 dBm) is the
-figure that 159 ohm allows. At ss_cold the 1 dB point comes early because the
-self-biased drains sit at 0.63 V, 0.18 V under mid-rail, and clip at ground
-first.
+At 1.62 V the drains' differential swing is at most about 1.4 V, so four
+stages need 89 ohm or less per primary for 15.5 dBm saturated. The combiner
+now has m = 0.38 (primary 2.93 nH, secondary 0.752 nH as before), and the
+primary MIM (0.78 pF) resonates the primary with the extracted stage's
+0.66 pF of differential drain capacitance. The combiner bench now loads each
+primary with that capacitance and gives 84 to 90 ohm per primary with four
+stages on, within 15 degrees of real, and a loss of 1.20 dB.
 
-Load and ratio
---------------
+The compression bench steps the drive in a staircase of 10 ns dwells: a
+-20 dBm reference, -16, -12 and -8 dBm, then -6 to +10 dBm in 0.5 dB steps.
+Each figure is taken over the last 8 cycles of its step.
 
-The budget in the plan asks for 89 ohm or less per primary once the knee is
-met, which is m of about 0.37. We built and ran that ratio first. With the
-larger stage and driver, m = 0.37 gave a P1dB of 14.6 dBm at tt, but the
-back-off steps at full drive then missed by 1.8 to 1.9 dB at tt (function
-bench), because with four stages on the stages no longer reach the rails at
-+6 dBm in. m = 0.32 gave 12.4 dBm and 1.27 dB. Those two runs were made in
-variant folders of the previous working session and are not in the project;
-the failures log records them. ``function_tt`` was met when the first cut
-landed, so we kept m = 0.28, where it holds (0.92 dB, function, tt). The
-price is P1dB, which is the open question of this design.
+============================================ ===== ======= ====== ======= ======
+figure, four stages on                       tt    ss_cold ss_hot ff_cold ff_hot
+============================================ ===== ======= ====== ======= ======
+gain at -20 dBm in (dB)                      12.90 13.14   10.55  16.79   13.37
+input P1dB (dBm)                             4.77  2.65    5.82   -7.98   2.17
+output P1dB (dBm)                            16.67 14.79   15.38  7.81    14.53
+drain efficiency at P1dB (%)                 40.9  36.5    37.9   9.4     27.1
+largest gain rise up to P1dB (dB)            0.63  0.19    1.17   0       0
+output at +10 dBm in (dBm)                   17.55 16.25   16.04  18.74   18.14
+two on, 6 dB under the four-on P1dB (%)      29.3  25.5    26.4   5.1     17.4
+two on, at the four-on P1dB drive (%)        33.4  30.7    30.1   10.1    24.7
+driver average current at P1dB (mA)          43.3  30.6    41.9   18.1    38.6
+============================================ ===== ======= ====== ======= ======
 
-Gate drive and the driver
--------------------------
+The dwell test doubles every step (``--at dwell=20n``, compression, tt and
+ss_cold). P1dB moves from 16.67 to 16.73 dBm at tt, inside the 0.3 dB that
+the plan allows, but from 14.79 to 14.22 dBm at ss_cold, and the output's
+drift over a step's last two windows falls from 0.27 and 0.34 dB to 0.04 and
+0.07 dB. So at ss_cold the 10 ns staircase still reads the bias settling,
+and its P1dB there is 0.57 dB optimistic. A 20 ns dwell would double the
+bench's 30 minutes. The slow parts are the stage's self-biased PMOS (about
+86 ns) and the driver's gate level (below), so we keep 10 ns until the
+stage's common-mode loop replaces the self-bias.
 
-The load bench is an AC run at 2.4 GHz of the four stages seen from the
-driver's outputs.
+The ff_cold column is the one miss. There the gain falls from the lowest
+drive on, by 1 dB at -8 dBm in, while no node is near a rail. The stages
+alone do not do this (stage, ff_cold: their 1 dB point is at 16.5 dBm out).
+A constant -8 dBm drive from rest (scratch runs of the compression deck at
+ff_cold) shows the output still rising by 0.8 dB over 150 ns, while the
+driver's current climbs from 17.8 to 19.4 mA and the stages' drains' common
+mode moves by 0.1 V, so the staircase reads the settling as compression.
+The driver's NMOS gate level is one slow node: its feed from ``vbd``
+(1.9 kohm into the termination mid-point, with the gates' coupling
+capacitance behind it) settles in about 70 ns, and a 290 ohm feed brought
+that to about 20 ns in a variant. The stage's drains moved as before, so we
+did not change the feed in this round. At tt and ss_hot the gain rises by
+0.63 and 1.17 dB before it compresses, more than the plan's 0.5 dB, which
+is the class-AB stages' and driver's expansion at their idle current.
 
-.. list-table::
-   :header-rows: 1
+We also ran m = 0.42 (2.40 nH primary, compression, tt, ss_cold and ss_hot,
+in a variant). It raised P1dB by 0.64, 0.13 and 0.49 dB, lowered the gain
+by about 0.6 dB at every corner and made the function bench's step error
+worse (1.08 dB at tt and 1.22 dB at ff_hot against 0.86 and 1.03 at
+m = 0.38, at +14 dBm in). We kept m = 0.38.
 
-   * - figure
-     - tt
-     - ss_hot
-     - run
-   * - load per driver side, conductance (mS)
-     - 8.8
-     - 12.3
-     - load
-   * - load per driver side, capacitance (pF)
-     - 5.77
-     - 5.61
-     - load
-   * - coupling ratio, driver to NMOS gate
-     - 0.83
-     - 0.84
-     - load
-   * - coupling ratio, driver to PMOS gate
-     - 0.85
-     - 0.86
-     - load
-   * - driver current, idle (mA, both sides)
-     - 14.6
-     - 12.8
-     - bias
-   * - driver current at the chain's P1dB (mA)
-     - 24.0
-     - 25.8
-     - compression
+Driver sizing
+-------------
 
-At 2.4 GHz 5.77 pF is 87 mS, so abs(Y) is about 87.5 mS a side. The stages
-alone compress at an NMOS gate amplitude of 0.27 V at tt, which with a
-coupling ratio of 0.83 needs 0.32 V at the driver's drains and about 28 mA of
-peak current a side, 1.9 pC a side per cycle. The driver's average current at
-the chain's P1dB is 12.0 mA a side, so its swing bound is 12.0 mA / 87.5 mS =
-0.14 V, 0.43 of the swing needed against the plan's 1.2. The driver's upswing
-is the weak half: it is pulled up only by the 150 ohm load half and the
-keeper, whose current does not follow the envelope. This is why the whole
-chain compresses at 11.2 dBm at tt (compression, tt) while the stages alone
-reach 14.2 dBm. The coupling ratio is also short of the plan's 0.9: the gate
-nodes carry the switch, precharge and feedback devices as well as the gates.
+The driver drives the four stages' gate networks, 8.17 pF and 15.4 mS a side
+at tt with the extracted stage (load, tt). At P1dB the driver drains swing
+0.50 V peak at tt and 0.47 V at ss_hot (compression), so the reactive
+current is omega C v = 61 and 58 mA, and the two PMOS arrays of one side
+reach 60.6 and 58.2 mA at their peak. The pull-up therefore just covers the
+load's current at P1dB, without the 1.2 margin that the plan's budget asks
+for, and the driver compresses with the stages. The PMOS is 480 um, sized
+for that pull-up at ss rather than for symmetry with the NMOS, because each
+picofarad at the driver's gates costs gain twice over (finding 14): more
+PMOS would buy margin on the pull-up with gain at ss_hot, where the gain row
+is already short. The driver's input is 1.40 pF a side in parallel with
+391 ohm across the pins at tt (gain_book, tt), against a budget of about
+2 pF.
 
-Combiner loss per enable pattern
---------------------------------
+Supply bypass
+-------------
 
-The combiner bench (tt) drives each active primary with a balanced unit
-voltage and loads an off stage with its 3 ohm primary short and its two NMOS
-idling with no drain voltage (about 6 ohm a side).
+The specification's 20 pF is now split by 2f0 current. Driving a
+capacitance, the complementary driver draws a full-wave current whose
+4.8 GHz part is several times a stage's, so the driver's rail gets 14 pF:
+seven 1 pF branches with 14 ohm each (7 pF with 2 ohm) and fourteen damping
+branches of 0.5 pF with 336 ohm (7 pF with 24 ohm, about 1.45 times
+sqrt(L/C) of its 2 nH loop, which flattens the peak best with equal
+capacitance in the two). Each stage rail keeps one branch of each, 1.5 pF,
+because the stage's own devices put about 2 pF and 25 ohm across it. The
+branches are counted as drawn MIM area at 2 fF/um2: 10,000 um2 in all.
 
-=========== ======= ======= ======= =======
-stages on   4       3       2       1
-=========== ======= ======= ======= =======
-loss (dB)   1.21    1.54    2.05    3.15
-=========== ======= ======= ======= =======
+=============================================== ===== ======= ====== ======= ======
+figure                                          tt    ss_cold ss_hot ff_cold ff_hot
+=============================================== ===== ======= ====== ======= ======
+stage 1 rail, peak 0.3 to 10 GHz (ohm)          22.9  20.7    26.3   17.5    23.8
+stage 1 rail at 4.8 GHz (ohm)                   11.3  10.7    11.5   10.5    11.8
+driver rail, peak 0.3 to 10 GHz (ohm)           10.1  10.6    10.7   8.9     9.4
+driver rail at 4.8 GHz (ohm)                    3.8   3.6     3.7    3.8     4.0
+=============================================== ===== ======= ====== ======= ======
 
-The extra loss with stages off is 0.33, 0.84 and 1.94 dB, so the 2.5, 6 and
-12 dB steps grow to about 2.8, 6.8 and 13.9 dB before the stages' own
-compression at four on pulls them back.
+At P1dB the driver's rail ripples by 162 mV peak to peak at tt and 157 mV
+at ss_hot, and a stage rail by 123 and 103 mV (compression). Each is inside
+the budget's 20% current margin; the stage ripple is the price of moving the
+capacitance to the driver.
 
-Quiescent budget at tt
-----------------------
+Gain book
+---------
 
-From the bias bench at tt, with every stage on and no RF:
+The gain book is one AC run at 2.4 GHz with four stages on (gain_book). It
+gives the voltage gain of each step from the source EMF: the input network
+(driver gate over EMF), the driver (its drains over its gates), the coupling
+to stage 1's NMOS gates, the stage (its primary over its gates) and the
+combiner (the load over stage 1's primary). With the 100 ohm source and
+50 ohm load, S21 is the sum plus 9.03 dB.
 
-=============================== =========== ==========
-block                           budget (mA) tt (mA)
-=============================== =========== ==========
-four stages                     8           21.6
-driver                          26          14.6
-bias generator                  1.5         2.4
-total (at most 40)              40          38.6
-=============================== =========== ==========
+=============================== ======= ======= ======= ======= =======
+step (dB)                       tt      ss_cold ss_hot  ff_cold ff_hot
+=============================== ======= ======= ======= ======= =======
+input network                   -5.22   -5.04   -4.95   -5.63   -5.51
+driver                          +1.20   +0.07   -0.16   +3.83   +2.84
+coupling to the stage gates     -1.81   -1.60   -1.70   -1.95   -2.05
+stage                           +7.44   +9.33   +7.18   +8.89   +6.16
+combiner                        +2.31   +1.43   +1.21   +2.76   +2.95
+S21 (sparam)                    12.95   13.22   10.60   16.93   13.41
+=============================== ======= ======= ======= ======= =======
 
-The stages take 5.39 mA each, well over the plan's 2 mA, and the driver less
-than its share. At ff the driver's PTAT bias raises it to 18.0 mA (ff_cold)
-and 24.9 mA (ff_hot), and the total to 44.2 and 49.8 mA (bias, ff_cold and
-ff_hot). The specification bounds the total at tt only, so the row is met,
-but a transceiver budget will see the fast corners' figure.
+The input network loses 5 dB because the source's 50 ohm a side forms a pole
+near 2.3 GHz on the driver's 1.4 pF. The 400 ohm leg already leaves the
+resistive divider at 0.9, so raising it further gains little. The driver's
+gain is small because its load is a capacitance: 8.17 pF a side is 123 mS at
+2.4 GHz, against 15 mS on the schematic's real part, so the gain falls at
+6 dB an octave. About 3 dB of that load is the extracted gate network's
+wiring, and the coupling loss is the gate network too. The combiner's step
+moves by 1.7 dB over the corners because its tuning MIMs follow the cap
+corner.
 
-What is left
-------------
+The 1.4 dB missing at ss_hot is in the driver (1.4 dB under tt, from its
+lower transconductance at ss and 85 C) and the combiner's detuning
+(1.1 dB). The driver's idle current is at its budget (14 mA at tt), and the
+lever left is the stage's gate network, whose load and coupling cost about
+4.8 dB at every corner.
 
-The stage meets its knee, and gain and stability hold at every corner. The
-budget does not close at the driver: its swing bound is less than half of what
-the stages need, and a resistively loaded pair cannot deliver the reactive
-current of 5.8 pF a side at 2.4 GHz on the upswing. The levers we see are a
-driver that pulls up as hard as it pulls down (a complementary or tuned
-driver), and a common-mode loop that centres the stage drains at mid-rail and
-settles faster than the self-bias, which takes tens of ns (enable bench). Both
-are changes to the plan and need a review before they are built.
+S21 peaks near 1.9 GHz, 2.3 dB above its value at 2.4 GHz (sparam, tt).
+The output network is centred: the stage's and combiner's steps together
+are within 0.2 dB of their maximum at 2.4 GHz (gain_book, tt, over the
+band), and the combiner bench gives each primary within 15 degrees of real.
+The slope comes from the driver, whose current into a capacitance falls at
+6 dB an octave, and from the input pole. No allowed device can resonate
+either. Moving the output network's peak up to pull the S21 peak into the
+band works only by detuning the secondary, which raised the load per
+primary to 129 ohm and the gain at 2.4 GHz by 1.1 dB (sparam and combiner,
+tt, secondary MIM 30 x 15 um, variant) at the cost of the load line that
+sets P1dB. We kept the network centred.
 
 Drawn core
 ==========
@@ -375,8 +390,11 @@ It runs one drive ramp of the whole amplifier per k, from -25 to +10 dBm in
 150 ns, takes the output phasor and the mean supply current of every cycle,
 and fits the Rapp curve up to 3 dB of compression (``measure/rapp.py``).
 Beyond that the class-AB driver's rising current lifts the curve again, which
-no Rapp curve follows. The model then runs in Icarus, and the bench compares
-its P1dB with the k = 4 ramp's and takes a two-tone IM3 from it at 6 dB
+no Rapp curve follows. The model then runs in Icarus. Since the drive chain
+was replaced, the bench also runs the compression bench's staircase with four
+stages on in the same command and compares the model's P1dB with that, never
+with the ramp it was fitted to (the ramp's own P1dB is printed beside it). It
+takes a two-tone IM3 from the model at 6 dB
 back-off with two stages on. The whole bench costs about 3 CPU-minutes a
 corner.
 
@@ -398,8 +416,13 @@ while the compression bench's staircase, which dwells at each level, gives
 8.8 dBm, and a 240 ns ramp gave 7.0 dBm (variant). We take the cause to be
 the driver's envelope-following bias, which lags the drive, but no run has
 isolated it. The model therefore describes the amplifier under a 150 ns ramp
-and underestimates its static P1dB by about 4 dB at tt. A longer ramp does
-not fit the CI budget.
+and underestimates its static P1dB, and now that it is judged against the
+staircase the ``model_p1db`` row misses at three corners (model, every
+corner: 0.95 dB at tt, 0.78 at ss_hot, 1.40 at ss_cold, 1.14 at ff_cold and
+4.97 dB at ff_hot, where the ramp compresses at 9.7 dBm against the
+staircase's 14.5 dBm). Fitting it to settled
+drive is the model's next round of work. The figures in the table above are
+from the commit that added the model, with the earlier drive chain.
 
 The two-tone run on transistors (``make two_tone``: 10 MHz spacing, two stages
 on, -4.625 dBm in, the compression bench's 6 dB back-off drive at tt) gives

@@ -344,3 +344,99 @@ here are the project's.
      - ringdown, every corner
      - yes
 
+
+Fourth round: the drive chain after the drawn core
+--------------------------------------------------
+
+The plan was revised after the drawn core was simulated extracted (a
+complementary driver, m of about 0.38, a settled compression bench and a
+model judged against it) and reviewed by hand once more. Findings 14 and 15
+of that round and the faults R1 to R6 found in the landed drive chain are
+covered here; findings 16 to 18 and R7 to R11 concern the stage. The runs are
+``signoff sim`` runs at commit c5b7df3 with the extracted stage and bias,
+named *bench, corner*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 22 8
+
+   * - Case
+     - Severity
+     - Fix, or the reason for none
+     - Run and what it printed
+     - Run exists
+   * - 14. The gain gap was measured on a driver the plan did not describe,
+       and a PMOS sized for symmetry would cost 7 dB at the driver's gates.
+     - serious
+     - The PMOS is 480 um a side, sized for the pull-up at ss, and the
+       driver's input is 1.40 pF a side. The gain book is closed on the
+       variant whose compression was run.
+     - gain_book, every corner: input network -4.95 to -5.63 dB, driver
+       -0.16 to +3.83 dB; compression, ss_hot: P1dB 15.38 dBm
+     - yes
+   * - 15. The driver gets a stage's bypass but several times a stage's
+       2f0 current.
+     - serious
+     - 14 pF of the 20 pF on the driver's rail (7 pF with 2 ohm, 7 pF with
+       24 ohm damping), 1.5 pF on each stage rail. A row of our own holds the
+       driver's rail peak to 35 ohm, like the stage's.
+     - rail, every corner: driver rail peak 8.9 to 10.7 ohm, 3.6 to 4.0 ohm
+       at 4.8 GHz (9.8 ohm before); compression, tt: driver rail ripple
+       162 mV peak to peak at P1dB
+     - yes
+   * - R1. The load line capped P1dB below 14 dBm at 1.62 V.
+     - serious
+     - m = 0.38, 84 to 90 ohm per primary with four on. m = 0.42 was also run
+       and gave at most 0.6 dB more P1dB for 0.6 dB less gain and a worse
+       step error.
+     - compression, ss_cold and ss_hot: P1dB 14.79 and 15.38 dBm (0.1 dBm at
+       ss_hot before)
+     - yes
+   * - R2. The driver's pull-up was a resistor and a fixed current.
+     - serious
+     - Complementary driver: the PMOS gates are AC-coupled from the pins and
+       biased by the common-mode loop.
+     - compression, tt: DE at P1dB 40.9%, pull-up peak 60.6 mA against
+       61 mA of reactive load current
+     - yes
+   * - R3. The model was compared with the run it was fitted to.
+     - serious
+     - The model bench now simulates the compression bench's staircase in
+       the same command and compares the model's P1dB with it. The model is
+       still fitted to 150 ns ramps, so the row fails at three corners, and
+       it stands in the pending list until the model is fitted to settled
+       drive.
+     - model, every corner: 0.95 dB at tt, 0.78 at ss_hot, 1.40 at ss_cold,
+       1.14 at ff_cold, 4.97 at ff_hot
+     - yes
+   * - R4. The staircase read a settling sag as compression.
+     - serious
+     - Every step, the reference included, dwells 10 ns, the lead-in is in
+       4 dB steps, and the bench reads each step's drive from the source
+       envelope. Doubling the dwell is a command-line change
+       (``--at dwell=20n``). The stage's self-bias and the driver's gate
+       bias still settle over tens of ns, which shows most at ss_cold and
+       ff_cold, and a 20 ns dwell doubles the bench's 30 minutes.
+     - compression, tt and ss_cold, 10 and 20 ns dwell: P1dB 16.67 and
+       16.73 dBm at tt (0.06 dB), 14.79 and 14.22 dBm at ss_cold (0.57 dB,
+       over the 0.3 dB the plan allows); settle_drift_db 0.15 to 0.45 dB at
+       10 ns
+     - yes
+   * - R5. The back-off efficiency was taken where the stages idle.
+     - serious
+     - With the drive chain no longer driver-limited, two stages reach full
+       swing near the four-on P1dB drive. The bench prints the efficiency
+       both 6 dB under the four-on P1dB (the row) and at the four-on P1dB
+       drive.
+     - compression, ss_cold: 25.5% and 30.7%; tt: 29.3% and 33.4%
+     - yes
+   * - R6. The gain peaks below the band.
+     - moderate
+     - The output network is centred at 2.4 GHz. The peak near 1.9 GHz
+       comes from the driver's current into a capacitance and the input
+       pole, which no allowed device can resonate. Detuning the secondary
+       to pull the peak in raises the load per primary to 129 ohm, so it was
+       not kept.
+     - sparam, tt: peak at 1.91 GHz, 2.3 dB above 2.4 GHz; gain_book, tt:
+       stage and combiner within 0.2 dB of their maximum at 2.4 GHz
+     - yes

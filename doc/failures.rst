@@ -342,3 +342,91 @@ dB away from the transistors' (variants), because beyond 3 dB of compression
 the class-AB driver's rising current lifts the transistor curve again. The fit
 now stops at 3 dB of compression, and model_p1db is 0.01 to 0.54 dB over the
 corners.
+
+Drive chain after the drawn core
+================================
+
+These entries come from the round that replaced the driver, the combiner
+ratio and the bypass split. Their runs are ``signoff sim`` runs at commit
+c5b7df3 with the extracted stage and bias, one bench at one corner, unless
+an entry names a variant.
+
+P1dB with the complementary driver
+----------------------------------
+
+Before this round P1dB was 8.8 dBm at tt and 0.1 dBm at ss_hot (CI run of
+a104b8b). Three changes were made and run.
+
+1. m = 0.38 with the complementary driver: 16.67 dBm at tt, 14.79 at
+   ss_cold, 15.38 at ss_hot, 14.53 at ff_hot and 7.81 at ff_cold
+   (compression). Kept.
+2. m = 0.42, primary 2.40 nH (variant): 17.31, 14.92 and 15.87 dBm at tt,
+   ss_cold and ss_hot, but 0.6 to 0.8 dB less gain and a step error of
+   1.22 dB at ff_hot. Rejected.
+3. The driver's common-mode loop moved into range at the cold corners (next
+   entry), which is part of the figures in item 1.
+
+The row is open at ff_cold alone. There the gain falls from the lowest
+drive on, 1 dB by -8 dBm in. The stages alone do not do this (stage, ff_cold:
+1 dB point at 16.5 dBm out), and a fixed -8 dBm drive from rest shows the
+output still rising by 0.8 dB over 150 ns while the driver's current climbs
+from 17.8 to 19.4 mA and the stages' drains' common mode moves by 0.1 V
+(scratch runs of the compression deck at ff_cold with a constant drive). The
+staircase's 10 ns steps read that settling as compression. Two slow nodes
+were found: the stage's self-biased PMOS gates, and the driver's NMOS gate
+level, whose feed from ``vbd`` (1.9 kohm into the termination mid-point)
+settles with a time constant near 70 ns. A 290 ohm feed settled the second
+in about 20 ns (same scratch run, variant), but the stage's drains still
+moved as before, so the change was not made in this round. The stage's
+common-mode loop replaces its self-bias next.
+
+Driver common-mode loop out of range at the cold corners
+--------------------------------------------------------
+
+The first loop sensed the drains' mean directly with an NMOS pair on a
+16 um tail and a 1:96 mirror. Its tail ran at 69 mV at ss_cold, and at
+ff_cold the pair was steered all the way over, so the drains idled 47 and
+95 mV under mid-rail and the ``bias_loop`` bench found no crossover at
+ff_cold (gain_book and bias_loop, variants). The mean and the reference are
+now lifted to two thirds of ``vdd_drv``, the tail is 64 um and the mirror
+1:48. The drains idle within 55 mV of mid-rail at every corner, and the loop
+has 90 to 116 degrees of margin (bias_loop).
+
+Back-off steps at full drive
+----------------------------
+
+The ``function`` rows stay open. Full drive is now +8 dBm, 2 dB over the
+highest input P1dB (5.8 dBm at ss_hot). At that drive the worst step error
+is 1.25 dB at tt and 1.47 dB at ff_hot (function). It falls only slowly
+with drive: 1.00 and 0.90 dB at tt at +11 and +14 dBm, 0.86 dB at +14 dBm
+with each pattern run for 100 ns instead of 30 ns, and 0.96 dB at ff_hot at
++17 dBm (variants). Each of those drives puts several
+volts across the driver's gates, so none was kept. m = 0.42 made it worse
+(1.08 dB at tt at +14 dBm, variant). The cause is the stage: with four on it
+does not reach full swing into 87 ohm (primary 1.9 V at tt against 2.14 V
+with one on, where the drains overshoot the rails), so the one-on step comes
+out short of 12 dB.
+
+RF removal with the stronger drive
+----------------------------------
+
+``settle_rf_off`` was met at the last landing (5.54 ns at ff_cold) and now
+reads 11.55 ns at tt, 14.16 ns at ss_hot and 10.33 ns at ff_cold
+(ringdown). The bench starts the stages at the P1dB drive from rest. With
+the new driver's larger swing on their gates, the stages' self-biased PMOS
+turn off over the first 15 ns and the drains' common mode falls from 1.1 V
+to ground by the time RF is removed, then recovers over 20 ns. That
+recovery reaches the output through the interwinding capacitance as a
+1.7 mV bump (ringdown, ss_hot, stage 1's drains from the run's record). The
+stage's common-mode loop is the fix, so the row stands in the pending list.
+
+Model judged against the staircase
+----------------------------------
+
+The model bench now compares the model's P1dB with the compression
+staircase run in the same command. The model is still fitted to 150 ns
+ramps, which compress earlier than the settled drive, and the row misses at
+three corners: 1.40 dB at ss_cold, 1.14 dB at ff_cold and 4.97 dB at ff_hot,
+where the ramp compresses at 9.7 dBm against the staircase's 14.5 dBm
+(model, every corner; 0.95 dB at tt and 0.78 dB at ss_hot). The fit moves to
+settled drive with the model's own round of work.
