@@ -59,8 +59,12 @@ mid-rail (V)                     0.900 0.810   0.810  0.990   0.990
 driver idle current (mA)         13.7  9.4     13.0   14.8    20.8
 ================================ ===== ======= ====== ======= ======
 
-The rows come from gain_book at each corner. The loop's margin is in the
-``bias_loop`` bench with the replica loops (table below).
+The rows come from gain_book at each corner. The ``bias_loop`` bench opens
+this loop at the pair's sensing gate beside the two replica loops of
+``pa_bias``. It crosses over at 29 to 36 MHz with 90 to 116 degrees of phase
+margin over the corners (bias_loop), and its gain at low frequency is only
+about 4.5 (bias_loop, tt), which is why the drains sit up to 55 mV from
+mid-rail.
 
 Load line and power
 -------------------

@@ -4,12 +4,13 @@ Aegen is a 2.4 GHz linear power-amplifier driver IP for a SKY130 Bluetooth Low
 Energy and IEEE 802.15.4 transceiver. Four class-AB push-pull stages drive the
 primaries of four transformers whose secondaries are in series, so their
 voltages add at the 50 ohm output. Back-off is done by switching whole stages
-off: an off stage shorts its primary with its own NMOS, so the chain stays
-closed, and the output power goes as the square of the number of stages on
+off: an off stage shorts its primary with a 160 um NMOS across it, while its
+output NMOS stay biased at `vbn` and its PMOS gates are pulled to the rail, so
+the chain stays closed, and the output power goes as the square of the number of stages on
 (2.5, 6 and 12 dB steps).
 
 ```
-                vdd_drv/vss_drv       vdd/vss          vdd_pa1..4, vss_pa1..4 (each with pa_bypass)
+                vdd_drv/vss_drv       vdd/vss          vdd_pa1..4, vss_pa1..4 (pa_bypass on all five rails)
                       |                  |                       |
 rf_inp/rf_inn --> pa_driver --drv_p/n--> | ----------> pa_stage x4 --out1..4--> pa_combiner --> rf_out (50 ohm)
                       ^             pa_bias ----vbn---->    ^                              --> rf_gnd
@@ -19,15 +20,16 @@ rf_inp/rf_inn --> pa_driver --drv_p/n--> | ----------> pa_stage x4 --out1..4--> 
 ```
 
 The cells are hand-written SPICE in `cells/`, one block a file:
-`pa_driver` (pseudo-differential class-AB common-source pair with its 100 ohm
-termination and a common-mode keeper), `pa_stage` (complementary push-pull
-pair with its input switches, a PMOS self-biased from its drain, a primary
-short for the off state, a dummy load and neutralisation), `pa_bias` (CTAT
-plus PTAT reference and replica loops for the stage NMOS gates and the
-driver),
-`pa_bypass` (4 pF de-Q'd bypass, five of them for 20 pF) and `pa_combiner`
-(lumped transformers, k = 0.75, Q = 12, m = 0.28). `cells/aegen_pa.spice` wires
-them into the 20-pin top level. The benches are plain ngspice decks in
+`pa_driver` (complementary class-AB common-source pair, NMOS and PMOS
+AC-coupled from the pins, with a 400 ohm termination leg a side, a 300 ohm
+load and a common-mode loop that holds its drains near mid-rail), `pa_stage`
+(complementary push-pull pair with its input switches, a PMOS self-biased
+from its drain, a primary short for the off state, a dummy load and
+neutralisation), `pa_bias` (CTAT plus PTAT reference and replica loops for
+the stage NMOS gates and the driver), `pa_bypass` (the 20 pF of de-Q'd
+bypass, 14 pF on the driver's rail and 1.5 pF on each stage rail) and
+`pa_combiner` (lumped transformers, k = 0.75, Q = 12, m = 0.38).
+`cells/aegen_pa.spice` wires them into the 20-pin top level. The benches are plain ngspice decks in
 `bench/`, all placed in the same package (`bench/package.spice`: 1 nH and
 0.5 ohm on every pad, 100 ohm differential source, 50 ohm load, enables through
 1 kohm with 100 ps edges). The measurements that turn their waveforms into
