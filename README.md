@@ -50,70 +50,69 @@ OpenROAD flow on sky130hd and times it at the slow and fast corners.
 
 Figures with the drawn stage and bias generator extracted (Magic, capacitance
 only, fingers merged by `layout/merge.py`) and every other block on its
-schematic, from the CI run of commit a104b8b on 2026-12-23
-(`build/signoff/aegen/spec/values.csv` of that run; the CI runs of 43c2190
-and d8cb418 gave the same analog figures within 0.01 dB). The mismatch row is the
-bias bench with 20 fixed seeds at tt. signoff's own table labels these rows
-"on the schematic", because the driver, bypass and combiner are not drawn. Rows marked open stand in `signoff/pending` with their
-reasons. `doc/design.rst` lists the rows that moved against the schematic.
+schematic, from the CI run of commit 4c2685c on 2026-12-23
+(`build/signoff/aegen/spec/values.csv` of that run). The mismatch rows are the
+bias bench with 20 fixed seeds at tt, shown as their range in the tt column.
+signoff's own table labels these rows "on the schematic", because the
+driver, bypass and combiner are not drawn. Rows marked open stand in
+`signoff/pending` with their reasons, and `doc/design.rst` gives the drive
+chain's budget and gain book.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
-| function_tt, back-off step error (dB) | at most 1 | 1.59 | | | | | open (extracted only) |
-| function (dB) | at most 1 | 1.59 | 1.88 | 2.13 | 1.39 | 2.53 | open |
-| p1db (dBm) | at least 14 | 8.8 | 1.7 | 0.1 | 1.6 | 6.5 | open |
-| de_p1db (%) | at least 25 | 14.4 | 4.8 | 3.4 | 5.2 | 8.0 | open |
-| de_backoff (%) | at least 18 | 7.7 | 3.9 | 2.9 | 3.0 | 5.2 | open |
-| gain, S21 at 2.4 GHz (dB) | at least 12 | 10.03 | 9.74 | 7.88 | 14.46 | 11.07 | open (extracted only) |
-| stability_k | at least 1 | 63.7 | 38.2 | 43.6 | 61.9 | 85.7 | met |
-| stability_delta | at most 1 | 0.864 | 0.873 | 0.868 | 0.857 | 0.853 | met |
-| settle_enable (ns) | at most 10 | 7.84 | 10.93 | 10.70 | 5.68 | 5.82 | open (extracted only) |
-| settle_rf_off (ns) | at most 10 | 1.11 | 1.66 | 1.10 | 5.54 | 3.32 | met |
-| iq_low and iq_high (%) | within 15 | 0.0 | -5.1 | -8.5 | 10.0 | 6.6 | met |
-| iq mismatch, 20 seeds at tt (%) | within 15 | -4.7 to 11.8 | | | | | met |
-| iq_total (mA), judged at tt | at most 40 | 37.0 | 30.4 | 33.4 | 42.3 | 48.2 | met |
-| startup (us) | at most 20 | 8.8 | 10.6 | 9.5 | 8.2 | 7.3 | met |
-| bias_loop (deg) | at least 45 | 56.2 | 65.8 | 54.2 | 56.3 | 48.9 | met |
-| model_p1db, model against transistors (dB) | at most 1 | 0.09 | 0.54 | 0.07 | 0.26 | 0.01 | met |
-| im3_backoff, on the model (dBc) | at most -30 | -33.2 | -34.1 | -35.1 | -31.3 | -30.9 | met (stretch) |
+| function_tt (dB) | at most 1 | 1.25 |  |  |  |  | open |
+| function (dB) | at most 1 | 1.25 | 1.12 | 1.45 | 1.12 | 1.47 | open |
+| p1db (dBm) | at least 14 | 16.7 | 14.8 | 15.4 | 7.81 | 14.5 | open |
+| de_p1db (%) | at least 25 | 40.9 | 36.5 | 37.9 | 9.37 | 27.1 | open |
+| de_backoff (%) | at least 18 | 29.3 | 25.5 | 26.4 | 5.13 | 17.4 | open |
+| gain (dB) | at least 12 | 12.9 | 13.2 | 10.6 | 16.9 | 13.4 | open |
+| stability_k | at least 1 | 16.8 | 9.84 | 12.2 | 18.7 | 25.2 | met |
+| stability_delta | at most 1 | 0.93 | 0.93 | 0.93 | 0.93 | 0.93 | met |
+| settle_enable (ns) | at most 10 | 7.85 | 11.1 | 10.7 | 5.73 | 6.34 | open |
+| settle_rf_off (ns) | at most 10 | 11.6 | 1.33 | 14.2 | 10.3 | 8.53 | open |
+| iq_low (%) | within 15 | 0.03 | -5.07 | -8.54 | 10.0 | 6.64 | met |
+| iq_high (%) | within 15 | 0.03 | -5.07 | -8.54 | 10.0 | 6.64 | met |
+| iq_low_mismatch (%) | within 15 | -8.92 to 12.7 |  |  |  |  | met |
+| iq_high_mismatch (%) | within 15 | -7.83 to 14.0 |  |  |  |  | met |
+| iq_total (mA) | at most 40 | 36.1 |  |  |  |  | met |
+| startup (us) | at most 20 | 8.77 | 10.6 | 9.49 | 8.24 | 7.28 | met |
+| bias_loop (deg) | at least 45 | 56.2 | 65.8 | 54.2 | 56.3 | 49.0 | met |
+| model_p1db (dB) | at most 1 | 0.95 | 1.40 | 0.78 | 1.14 | 4.97 | open |
+| im3_backoff (dBc) | at most -30 | -21.6 | -24.4 | -20.3 | -32.2 | -30.1 | stretch |
+| ctrl_bench | at most 0 | 0.00 |  |  |  |  | met |
+| ctrl_reset | at most 0 | 0.00 |  |  |  |  | met |
+| flow_slack_slow (ns) | at least 0 | 0.61 |  |  |  |  | met |
+| flow_slack_fast (ns) | at least 0 | 0.15 |  |  |  |  | met |
+| flow_violations | at most 0 | 0.00 |  |  |  |  | met |
+| settle_rails (ns) | at most 10 | 25.0 | 25.0 | 25.0 | 25.0 | 25.0 | open |
+| iq_backoff (%) | within 15 | 0.00 | -0.00 | -0.00 | -0.00 | 0.00 | met |
+| startup_enables_low (us) | at most 20 | 0.03 | 0.02 | 0.02 | 0.04 | 0.04 | met |
+| off_stage_rail (mA) | at most 0.1 | -0.02 | -0.02 | -0.02 | -0.04 | 0.05 | met |
+| combiner_loss (dB) | at most 1.3 | 1.20 |  |  |  |  | met |
+| enable_recovery (ns) | at most 40 | 47.8 | 47.8 | 47.8 | 47.8 | 47.8 | open |
+| rail_peak (ohm) | at most 35 | 22.9 | 20.7 | 26.3 | 17.5 | 23.8 | met |
+| rail_peak_drv (ohm) | at most 35 | 10.1 | 10.6 | 10.7 | 8.93 | 9.40 | met |
 
-The sequencer's rows, at no analog corner: `ctrl_bench` 0 failures,
-`ctrl_reset` 0 unknown outputs, `flow_slack_slow` 0.614 ns and
-`flow_slack_fast` 0.152 ns (both hold, with a 5% derate), `flow_violations`
-0, all met. The model's P1dB is compared with a 150 ns drive ramp, which
-compresses about 4 dB earlier than the compression bench's staircase at tt
-(`doc/design.rst`). Two-tone IM3 on transistors at tt (`make two_tone`, at
-the compression bench's 6 dB back-off drive) is -24.4 dBc.
+The `function` rows are taken at the stated full drive, +8 dBm at every
+corner. P1dB is read on a staircase of 10 ns steps; doubling the steps moves
+it by 0.06 dB at tt and by -0.57 dB at ss_cold (`doc/design.rst`). The
+sequencer's rows (`ctrl_bench`, `ctrl_reset`, `flow_slack_slow`,
+`flow_slack_fast`, `flow_violations`) run at no analog corner and are shown
+in the tt column.
 
 The typical stage current in the iq rows is the tt result of the bias bench
-with the extracted core, 5.03 mA a stage (5.39 mA on the schematic), set in
-`bench/bias.py`. Drain efficiency with the driver included is printed by the
-compression bench as `de_driver_p1db_pct` (7.3% at tt).
-
-Our own rows, in `signoff/aegen.toml`:
-
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
-|---|---|---|---|---|---|---|---|
-| settle_rails (ns) | at most 10 | 25 | 25 | 25 | 25 | 25 | open (25 ns is the record) |
-| enable_recovery (ns) | at most 40 | 47.8 | 47.8 | 47.8 | 47.8 | 47.8 | open |
-| rail_peak (ohm) | at most 35 | 21.3 | 18.9 | 23.4 | 16.9 | 22.8 | met |
-| iq_backoff (%) | within 15 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | met |
-| startup_enables_low (us) | at most 20 | 0.031 | 0.019 | 0.016 | 0.042 | 0.041 | met |
-| off_stage_rail (mA) | at most 0.1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.058 | met |
-| combiner_loss (dB) | at most 1.3 | 1.21 | | | | | met |
+with the extracted core, 5.03 mA a stage, set in `bench/bias.py`.
 
 The drawn core has its own configuration, `signoff/core.toml`: DRC (KLayout
 and Magic) and LVS of both cells, and the core bench, in which stage 1 runs
 with the bias generator, both extracted, and the other three stages off. Its
-last run gave SIGNOFF PASS: zero DRC errors, both cells matched (73 devices
-and 5 ports for `pa_bias`, 107 devices and 8 ports for `pa_stage` before
-the merge), the stage current within 0.0, -5.1 and +6.6% of typical at tt,
-ss_cold and ff_hot, start-up in 8.8, 10.6 and 7.3 us, and the planted layout
-fault caught by LVS.
+run in the same CI gave SIGNOFF PASS: zero DRC errors, both cells matched in
+LVS, and the planted layout fault caught by LVS. The stage and bias cells did not change
+in this round.
 
 The crossings of process against passives are recorded in
-`doc/crossings.rst` (schematic), and the drive-chain budget and the drawn
-core in `doc/design.rst`.
+`doc/crossings.rst` (schematic, before the drive chain was replaced), and the
+drive-chain budget, the drawn core and the model in `doc/design.rst`.
 
 ## Set-up and use
 
@@ -144,13 +143,16 @@ of a `make test` run of that commit.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit a104b8b, with an empty HOME, took 636 s
-on 8 cores on 2026-12-23 (72 core-minutes of user time, from `time`), with
-nothing else running, and ended in SIGNOFF OPEN for `signoff/aegen.toml`,
-with every failure on the pending list, and SIGNOFF PASS for
-`signoff/core.toml`. Most of it is the compression bench (4 min 42 s at tt
-with the extracted core) and the model bench (about 3 CPU-minutes a corner);
-the sequencer's flow takes about 70 s.
+`.ci/run` on a clean clone of commit 4c2685c, with an empty HOME, took
+3,116 s on 8 cores on 2026-12-23, with no other simulation running, and
+ended in SIGNOFF OPEN for `signoff/aegen.toml`, with every failure on the
+pending list, and SIGNOFF PASS for `signoff/core.toml`. The specification
+rows took 2,985 s of it. The longest benches are the compression bench,
+whose staircase with four and then two stages on takes 25 to 30 minutes a
+corner when all cores are busy, and the model bench, which adds the same
+four-on staircase to its four 150 ns ramps. That is over the 30 minutes that
+CI aims at. signoff's default limit of 30 minutes a run is raised for those
+two benches in `signoff/aegen.toml`.
 
 ## Documents
 
