@@ -7,11 +7,11 @@
 
 * levels in dBm of available power from the 100 ohm source
 .param p_ref = -20
-.param p_lead = -16 lead_db = 4 leads = 3
+.param p_coarse = -16 coarse_db = 4 coarse = 3
 .param p_fine = -6 fine_db = 0.5 fines = 33
-.param steps = {1 + leads + fines}
+.param steps = {1 + coarse + fines}
 .csparam t_stop = {steps*dwell}
-.func stair_dbm(n) {n < 1 ? p_ref : (n <= leads ? p_lead + lead_db*(n - 1) : p_fine + fine_db*(n - leads - 1))}
+.func stair_dbm(n) {n < 1 ? p_ref : (n <= coarse ? p_coarse + coarse_db*(n - 1) : p_fine + fine_db*(n - coarse - 1))}
 
 * The step number is held at the last step, because the final time point falls
 * exactly on the next edge and would otherwise start a step of one sample.

@@ -411,8 +411,8 @@ named *bench, corner*.
      - yes
    * - R4. The staircase read a settling sag as compression.
      - serious
-     - Every step, the reference included, dwells 10 ns, the lead-in is in
-       4 dB steps, and the bench reads each step's drive from the source
+     - Every step, the reference included, dwells 10 ns, the first steps are
+       4 dB apart, and the bench reads each step's drive from the source
        envelope. Doubling the dwell is a command-line change
        (``--at dwell=20n``). The stage's self-bias and the driver's gate
        bias still settle over tens of ns, which shows most at ss_cold and
