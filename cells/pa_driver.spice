@@ -62,6 +62,7 @@ xrcm_n drv_n cm vss_drv sky130_fd_pr__res_high_po_0p35 l=10.8
 xrcm_up vdd_drv cm vss_drv sky130_fd_pr__res_high_po_0p35 l=10.8
 xrref1 vdd_drv ref vss_drv sky130_fd_pr__res_high_po_0p35 l=20
 xrref2 ref vss_drv vss_drv sky130_fd_pr__res_high_po_0p35 l=40
+* 1.8 pF keeps the rail's 2f0 ripple off the reference
 xcref ref vss_drv sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tail from vbd, 64 um against the replica's 20 um: about 300 uA, so the
@@ -70,6 +71,7 @@ xcref ref vss_drv sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * only about half the replica's current density.
 xtail tail vbd vss_drv vss_drv sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
 + ad=4.64 as=5.8 pd=2.32 ps=12.6
+* pair at l = 0.5, because its offset is the drains' offset from mid-rail
 xcm_a ca cm tail vss_drv sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
 + ad=5.8 as=7.25 pd=2.32 ps=11.8
 xcm_b pb ref tail vss_drv sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
