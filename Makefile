@@ -14,10 +14,16 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 .PHONY: all test unit signoff layout extract plots curves two_tone datasheet corners clean
 
 # whole amplifier at typical, with its results table
+# A missed row does not stop the job, since signoff/pending lists it; a
+# bench that prints no figures does.
+MAIN_LOGS := build/main
 all: extract
+	@mkdir -p $(MAIN_LOGS)
 	@for bench in $(MAIN_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt 2>&1 | tee $(MAIN_LOGS)/$$bench.log; \
 	done
+	@echo
+	@$(PYTHON) -m design.results signoff/pending $(MAIN_BENCHES:%=$(MAIN_LOGS)/%.log)
 
 # measurement tests, then every configuration's full sign-off run
 test: unit signoff

@@ -14,6 +14,11 @@ def idle_ma(wave, name):
     return -1e3 * float(np.mean(wave[name][t >= t[-1] - TAIL]))
 
 
+def idle_v(wave, name):
+    t = wave["time"]
+    return float(np.mean(wave[name][t >= t[-1] - TAIL]))
+
+
 def deviation_pct(current_ma, reference_ma):
     return 100 * (current_ma - reference_ma) / reference_ma
 
@@ -32,13 +37,16 @@ def figures():
     emit("idd_driver_ma", driver)
     emit("idd_bias_ma", bias)
     emit("idd_total_ma", sum(stages) + driver + bias)
+    emit("vbn_k4_v", idle_v(full, "v(xdut.vbn)") - idle_v(full, "v(vss)"))
 
     # stages left on must keep their all-on current when others switch off
     worst = 0.0
     for k in (3, 2, 1):
         wave = table(f"bias_k{k}.txt")
+        emit(f"vbn_k{k}_v", idle_v(wave, "v(xdut.vbn)") - idle_v(wave, "v(vss)"))
         for n in range(k):
             current = idle_ma(wave, f"i(vsup_pa{n + 1})")
+            emit(f"iq_stage{n + 1}_k{k}_ma", current)
             change = deviation_pct(current, stages[n])
             if abs(change) > abs(worst):
                 worst = change

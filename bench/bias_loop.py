@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from bench.figures import emit, main, run_dir, table
-from measure.loop import phase_margin
+from measure.loop import closed_loop_tau, phase_margin
 from measure.netlist import open_gate
 from measure.waves import MeasureError
 
@@ -50,6 +50,7 @@ def figures():
         label = "drv_cm" if name == "drv" else f"vb{name}"
         emit(f"pm_{label}_deg", pm)
         emit(f"ugf_{label}_mhz", ugf / 1e6)
+        emit(f"tau_{label}_ns", 1e9 * closed_loop_tau(data["frequency"], data[f"loop_{name}"]))
         margins.append(pm)
     emit("pm_deg", min(margins))
 

@@ -64,13 +64,26 @@ def compression_point(pin, pout):
     return gain_ref, pin_1db, pout_1db
 
 
-def drift_db(late, early):
-    """Largest change of a per-step figure from the window before the last one to the last."""
+def step_drift_db(late, early):
+    """Change of a per-step figure from the window before the last one to the last, per step."""
     late = np.asarray(late, dtype=float)
     early = np.asarray(early, dtype=float)
     if late.shape != early.shape or late.size == 0 or not np.all(np.isfinite(late - early)):
         raise MeasureError("the two windows' figures must be finite and of equal length")
-    return float(np.max(np.abs(late - early)))
+    return late - early
+
+
+def drift_db(late, early):
+    """Largest change of a per-step figure from the window before the last one to the last."""
+    return float(np.max(np.abs(step_drift_db(late, early))))
+
+
+def drift_up_to(pin, drifts, pin_limit):
+    """Largest drift of the steps up to and including the first one at or past pin_limit."""
+    pin = np.asarray(pin, dtype=float)
+    reached = np.flatnonzero(pin >= pin_limit)
+    last = reached[0] if len(reached) else len(pin) - 1
+    return float(np.max(np.abs(np.asarray(drifts, dtype=float)[:last + 1])))
 
 
 def efficiency(pout_dbm, pdc_watts):
@@ -130,8 +143,13 @@ def figures():
     emit("de_backoff_full_pct", de_full)
 
     # output change over each step's last two windows, both runs
-    emit("settle_drift_db", max(drift_db(pout, output_dbm(full, ends, CYCLES)),
-                                drift_db(pout2, output_dbm(half, ends2, CYCLES))))
+    drifts = step_drift_db(pout, output_dbm(full, ends, CYCLES))
+    drifts2 = step_drift_db(pout2, output_dbm(half, ends2, CYCLES))
+    for label, levels, values in (("four on", pin, drifts), ("two on", pin2, drifts2)):
+        steps_text = ", ".join(f"{level:.1f} dBm {value:+.3f}" for level, value in zip(levels, values))
+        print(f"note: drift over each step's last two windows (dB), {label}: {steps_text}")
+    emit("settle_drift_db", max(np.max(np.abs(drifts)), np.max(np.abs(drifts2))))
+    emit("settle_drift_p1db_db", drift_up_to(pin, drifts, pin_1db))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,12 @@ TAIL = 2e-9
 # mV on vbp, so its band is the same 2 mV seen at the drains.
 LINE_BAND = 2e-3
 COMMON_BAND = 20e-3
+# The driver drains feed the active stages' NMOS gates through the coupling
+# caps, where 20 mV moves a stage's current by about a quarter, so the
+# drains' common mode gets the stages' band. An active stage's current is
+# undisturbed within 4% of its current without the step.
+DRIVER_BAND = 20e-3
+CURRENT_BAND = 0.04
 
 
 def averaged(wave, name):
@@ -25,6 +31,18 @@ def common_mode(wave, stage):
     t = wave["time"]
     y = 0.5 * (wave[f"v(xdut.out{stage}_p)"] + wave[f"v(xdut.out{stage}_n)"])
     return cycle_mean(t, y, 1.0 / FIN)
+
+
+def driver_mode(wave):
+    t = wave["time"]
+    y = 0.5 * (wave["v(xdut.drv_p)"] + wave["v(xdut.drv_n)"]) - wave["v(vss_drv)"]
+    return cycle_mean(t, y, 1.0 / FIN)
+
+
+def stage_current(wave, stage):
+    # supply currents flow out of the sources' positive pins, so they read negative
+    t = wave["time"]
+    return cycle_mean(t, -wave[f"i(vsup_pa{stage})"], 1.0 / FIN)
 
 
 def on_grid(t, y, grid):
@@ -60,6 +78,22 @@ def en4_step(times):
         difference = y - on_grid(t_ref, y_ref, t)
         report("en4", f"cm{stage}", t, difference, tail_mean(t, difference), COMMON_BAND, times)
 
+    t, y = driver_mode(stepped)
+    t_ref, y_ref = driver_mode(held)
+    report("en4", "driver_cm", t, y - on_grid(t_ref, y_ref, t), 0.0, DRIVER_BAND, times)
+    for stage in (1, 2, 3):
+        t, y = stage_current(stepped, stage)
+        t_ref, y_ref = stage_current(held, stage)
+        reference = tail_mean(t_ref, y_ref)
+        emit(f"en4_i{stage}_ma", 1e3 * tail_mean(t, y))
+        relative = (y - on_grid(t_ref, y_ref, t)) / reference
+        emit(f"en4_i{stage}_pct", 100 * excursion(t, relative, T_ENABLE, 0.0))
+        elapsed, settled = recovery_time(t, relative, T_ENABLE, CURRENT_BAND, 0.0)
+        if not settled:
+            print(f"note: en4: stage {stage}'s current still outside +-{100 * CURRENT_BAND:g}% at the end of the run")
+        emit(f"en4_i{stage}_ns", 1e9 * elapsed)
+        times.append(elapsed)
+
     # stage 4 against stage 1, an identical stage with the same drive
     t, y4 = common_mode(stepped, 4)
     _, y1 = common_mode(stepped, 1)
@@ -75,7 +109,11 @@ def all_step(times):
         t, y = averaged(wave, f"v(xdut.{line})")
         before = (t >= T_ENABLE - TAIL) & (t < T_ENABLE)
         report("all", line, t, y, float(np.mean(y[before])), LINE_BAND, times)
-    t_ref, y_ref = common_mode(table("enable_en4.txt"), 1)
+    reference = table("enable_en4.txt")
+    t, y = driver_mode(wave)
+    t_ref, y_ref = driver_mode(reference)
+    report("all", "driver_cm", t, y - on_grid(t_ref, y_ref, t), 0.0, DRIVER_BAND, times)
+    t_ref, y_ref = common_mode(reference, 1)
     for stage in (1, 2, 3, 4):
         t, y = common_mode(wave, stage)
         report("all", f"cm{stage}", t, y - on_grid(t_ref, y_ref, t), 0.0, COMMON_BAND, times)

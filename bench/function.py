@@ -10,9 +10,10 @@ from measure.power import cycle_mean, dbm, fundamental, sine_power, window
 CYCLES = 10
 
 
-def output_dbm(wave):
+def output_dbm(wave, earlier=0):
+    """Load power over the record's last cycles, or over the window `earlier` cycles before."""
     t = wave["time"]
-    amplitude = fundamental(t, wave["v(rf_load)"], FIN, t[-1], CYCLES)
+    amplitude = fundamental(t, wave["v(rf_load)"], FIN, t[-1] - earlier / FIN, CYCLES)
     return dbm(sine_power(amplitude, R_LOAD))
 
 
@@ -22,11 +23,28 @@ def figures():
     for k in (4, 3, 2, 1):
         emit(f"pout_k{k}_dbm", power[k])
 
-    # stage 1's primary swing shows whether the stages run into the rails
+    # each pattern is read only once its output has stopped moving
+    drifts = [abs(power[k] - output_dbm(wave, CYCLES)) for k, wave in runs.items()]
+    emit("drift_db", max(drifts))
+
+    # stage 1's primary and drains show whether the stages run into the rails
+    primary = {}
     for k, wave in runs.items():
         t = wave["time"]
-        primary = wave["v(xdut.out1_p)"] - wave["v(xdut.out1_n)"]
-        emit(f"primary_k{k}_v", abs(fundamental(t, primary, FIN, t[-1], CYCLES)))
+        swing = wave["v(xdut.out1_p)"] - wave["v(xdut.out1_n)"]
+        primary[k] = abs(fundamental(t, swing, FIN, t[-1], CYCLES))
+        emit(f"primary_k{k}_v", primary[k])
+        # drains against stage 1's own ground pad
+        ground = wave["v(vss_pa1)"]
+        highest = max(np.max(window(t, wave[f"v(xdut.out1_{side})"] - ground, FIN, t[-1], CYCLES)[1])
+                      for side in ("p", "n"))
+        lowest = min(np.min(window(t, wave[f"v(xdut.out1_{side})"] - ground, FIN, t[-1], CYCLES)[1])
+                     for side in ("p", "n"))
+        emit(f"drain_high_k{k}_v", highest)
+        emit(f"drain_low_k{k}_v", lowest)
+        rail = cycle_mean(t, wave["v(vdd_pa1)"] - ground, FIN, t[-1], CYCLES)
+        emit(f"drain_over_rail_k{k}_mv", 1e3 * (highest - rail))
+    emit("primary_ratio_db", 20 * math.log10(primary[4] / primary[1]))
 
     errors = []
     for k in (3, 2, 1):

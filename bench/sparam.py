@@ -3,11 +3,12 @@
 import numpy as np
 
 from bench.figures import FIN, emit, main, table
-from measure.stability import gain_peak, rollett, worst
+from measure.stability import band_gain, gain_peak, rollett, worst
 from measure.waves import MeasureError
 
 F_LOW = 0.1e9
 F_HIGH = 20e9
+BAND = (2.400e9, 2.4835e9)
 
 
 def figures():
@@ -36,6 +37,10 @@ def figures():
     f_peak, s21_peak = gain_peak(band["frequency"], 20 * np.log10(np.abs(band["S_2_1"])))
     emit("f_peak_ghz", f_peak / 1e9)
     emit("s21_peak_db", s21_peak)
+    low, high, flatness = band_gain(band["frequency"], 20 * np.log10(np.abs(band["S_2_1"])), *BAND)
+    emit("s21_band_low_db", low)
+    emit("s21_band_high_db", high)
+    emit("s21_flatness_db", flatness)
 
     k_min, delta_max = worst(k_sets, delta_sets)
     emit("k_min", k_min)

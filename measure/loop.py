@@ -34,3 +34,17 @@ def phase_margin(f, loop_gain):
     log_f = np.log10(f[k - 1]) + fraction * (np.log10(f[k]) - np.log10(f[k - 1]))
     crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     return float(180.0 + crossing_phase), float(10 ** log_f)
+
+
+def closed_loop_tau(f, loop_gain):
+    """Time constant in seconds of the closed loop, taken as one dominant pole.
+
+    The pole p of T = T0 / (1 + j f / p) is found from the low-frequency gain
+    T0 and the unity-gain frequency, and the closed loop then settles with
+    1 / (2 pi p (1 + T0)). A loop with more than one pole near its crossover
+    settles more slowly than this, so its phase margin must be read with it.
+    """
+    _, ugf = phase_margin(f, loop_gain)
+    t0 = float(np.abs(np.asarray(loop_gain, dtype=complex)[0]))
+    pole = ugf / np.sqrt(t0**2 - 1)
+    return float(1 / (2 * np.pi * pole * (1 + t0)))

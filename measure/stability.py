@@ -81,6 +81,29 @@ def gain_peak(frequency, gain_db):
     return float(x[1] + offset), float(c + b * offset + a * offset**2)
 
 
+def band_gain(frequency, gain_db, f_low, f_high):
+    """Return the gain at f_low and at f_high and its flatness across the band.
+
+    The edges are interpolated. The flatness is the highest less the lowest
+    gain from f_low to f_high, edges included. A sweep that does not reach
+    both edges raises MeasureError.
+    """
+    f = _real_vector(frequency, "frequency")
+    g = _real_vector(gain_db, "gain")
+    if len(f) != len(g):
+        raise MeasureError(f"{len(f)} frequencies but {len(g)} gain values")
+    if len(f) < 2 or not np.all(np.diff(f) > 0):
+        raise MeasureError("a band needs two or more rising frequencies")
+    if not f_low < f_high:
+        raise MeasureError(f"the band's low edge {f_low:g} Hz is not under its high edge {f_high:g} Hz")
+    if f[0] > f_low or f[-1] < f_high:
+        raise MeasureError(f"the sweep {f[0]:g} to {f[-1]:g} Hz does not cover {f_low:g} to {f_high:g} Hz")
+    low, high = np.interp([f_low, f_high], f, g)
+    inside = g[(f > f_low) & (f < f_high)]
+    values = np.concatenate(([low, high], inside))
+    return float(low), float(high), float(values.max() - values.min())
+
+
 def _complex_array(values, name):
     try:
         array = np.atleast_1d(np.asarray(values, dtype=complex))

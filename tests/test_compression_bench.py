@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bench.compression import compression_point, drift_db, output_dbm, steps
+from bench.compression import compression_point, drift_db, drift_up_to, output_dbm, step_drift_db, steps
 from measure.waves import MeasureError
 
 F0 = 2.4e9
@@ -93,3 +93,23 @@ def test_staircase_under_the_top_drive_raises():
     with pytest.raises(MeasureError, match="stops at"):
         steps(wave(LEVELS[:-1]))
 
+
+
+def test_step_drift_keeps_sign_and_order():
+    # a rise and a fall in unequal amounts, in both orders
+    assert step_drift_db([1.0, 2.0], [0.9, 2.2]) == pytest.approx([0.1, -0.2])
+    assert step_drift_db([2.0, 1.0], [2.2, 0.9]) == pytest.approx([-0.2, 0.1])
+    with pytest.raises(MeasureError):
+        step_drift_db([1.0], [1.0, 2.0])
+
+
+def test_drift_up_to_p1db_stops_at_the_step_past_it():
+    pin = [-20.0, -6.0, -5.0, -4.0, -3.0]
+    drifts = [0.01, -0.03, 0.02, 0.5, -0.9]
+    # P1dB at -4.5 dBm: the -4 dBm step is the first at or past it
+    assert drift_up_to(pin, drifts, -4.5) == pytest.approx(0.5)
+    assert drift_up_to(pin, drifts, -5.5) == pytest.approx(0.03)
+    # swapped, the larger drift of either sign still wins
+    assert drift_up_to(pin, [-0.5, 0.03, 0.02, 0.5, 0.9], -6.0) == pytest.approx(0.5)
+    # a crossing past the last step takes every step
+    assert drift_up_to(pin, drifts, 0.0) == pytest.approx(0.9)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.loop import phase_margin
+from measure.loop import closed_loop_tau, phase_margin
 from measure.waves import MeasureError
 
 
@@ -61,3 +61,24 @@ def test_garbled_input_fails():
         phase_margin(f[::-1], gain)
     with pytest.raises(MeasureError):
         phase_margin(f[:-1], gain)
+
+
+@pytest.mark.parametrize("dc_gain", [4.5, 40.0])
+def test_closed_loop_tau_of_a_single_pole(dc_gain):
+    # closed, T0 / (1 + j f / p) has its pole at p (1 + T0)
+    f = np.logspace(3, 11, 4000)
+    tau = closed_loop_tau(f, two_pole(f, dc_gain, 10e6, 1e15))
+    assert tau == pytest.approx(1 / (2 * np.pi * 10e6 * (1 + dc_gain)), rel=0.01)
+
+
+def test_closed_loop_tau_follows_the_pole():
+    f = np.logspace(3, 11, 4000)
+    slow = closed_loop_tau(f, two_pole(f, 10.0, 5e6, 1e15))
+    fast = closed_loop_tau(f, two_pole(f, 10.0, 10e6, 1e15))
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+def test_closed_loop_tau_needs_gain():
+    f = np.logspace(3, 11, 400)
+    with pytest.raises(MeasureError):
+        closed_loop_tau(f, two_pole(f, 0.8, 10e6, 1e15))

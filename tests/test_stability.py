@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.stability import gain_peak, rollett, worst
+from measure.stability import band_gain, gain_peak, rollett, worst
 from measure.waves import MeasureError
 
 FREQUENCIES = np.array([0.1e9, 1e9, 2.4e9, 10e9, 20e9])
@@ -124,3 +124,42 @@ def test_peak_needs_matching_finite_data():
         gain_peak(f, np.where(f > 2.4e9, np.nan, 1.0))
     with pytest.raises(MeasureError):
         gain_peak(f[::-1], np.ones(9))
+
+
+def test_band_edges_and_flatness_of_a_slope():
+    # 10 dB per GHz falling: 2.4 GHz at 12 dB, 2.4835 GHz at 11.165 dB
+    f = np.linspace(2.0e9, 3.0e9, 101)
+    gain = 12 - 10 * (f - 2.4e9) / 1e9
+    low, high, flatness = band_gain(f, gain, 2.4e9, 2.4835e9)
+    assert low == pytest.approx(12.0, abs=1e-9)
+    assert high == pytest.approx(11.165, abs=1e-9)
+    assert flatness == pytest.approx(0.835, abs=1e-9)
+
+
+def test_band_flatness_sees_a_bump_inside():
+    # a peak inside the band sets the spread, not the edges
+    f = np.linspace(2.3e9, 2.6e9, 31)
+    gain = np.where(np.isclose(f, 2.44e9), 13.0, 10.0)
+    low, high, flatness = band_gain(f, gain, 2.4e9, 2.4835e9)
+    assert (low, high) == (pytest.approx(10.0), pytest.approx(10.0))
+    assert flatness == pytest.approx(3.0)
+
+
+def test_band_edges_rising_and_falling_apart():
+    f = np.linspace(2.0e9, 3.0e9, 11)
+    rising = band_gain(f, f / 1e9, 2.4e9, 2.5e9)
+    falling = band_gain(f, -f / 1e9, 2.4e9, 2.5e9)
+    assert rising[0] < rising[1] and falling[0] > falling[1]
+    assert rising[2] == pytest.approx(falling[2]) == pytest.approx(0.1)
+
+
+def test_band_outside_the_sweep_fails():
+    f = np.linspace(2.0e9, 2.45e9, 10)
+    with pytest.raises(MeasureError, match="cover"):
+        band_gain(f, np.ones(10), 2.4e9, 2.4835e9)
+    with pytest.raises(MeasureError):
+        band_gain(f, np.ones(10), 2.45e9, 2.4e9)
+    with pytest.raises(MeasureError):
+        band_gain(f, np.where(f > 2.4e9, np.nan, 1.0), 2.1e9, 2.3e9)
+    with pytest.raises(MeasureError):
+        band_gain(f, np.ones(9), 2.1e9, 2.3e9)
