@@ -1,4 +1,4 @@
-* Aegen driver step: settling of the driver's gate level and drains' common mode after a step of drive, four stages on
+* Aegen drive step: settling of the bias nodes that a step of drive moves, four stages on
 .include $ROOT/bench/package.spice
 .include $ROOT/cells/aegen_pa.spice
 
@@ -17,7 +17,7 @@ venv rf_env 0 pwl(0 {env_rest} {t_step} {env_rest} {t_step+100p} {env_step})
 
 .control
 set num_threads=1
-save v(xdut.xdriver.gn_p) v(xdut.xdriver.gn_n) v(xdut.drv_p) v(xdut.drv_n)
+save v(xdut.xdriver.gn_p) v(xdut.xdriver.gn_n) v(xdut.drv_p) v(xdut.drv_n) v(xdut.xstage1.gn_p) v(xdut.xstage1.gn_n) v(xdut.xstage1.gp_p) v(xdut.xstage1.gp_n)
 tran $&dt $&t_end 0 $&dt
 linearize
 let n = 50
@@ -32,8 +32,12 @@ let index = vector(lim + 1)
 * cycle means, each placed at its window's centre
 let gate_total = integ((v(xdut.xdriver.gn_p) + v(xdut.xdriver.gn_n)) / 2)
 let drain_total = integ((v(xdut.drv_p) + v(xdut.drv_n)) / 2)
+let stage_gn_total = integ((v(xdut.xstage1.gn_p) + v(xdut.xstage1.gn_n)) / 2)
+let stage_gp_total = integ((v(xdut.xstage1.gp_p) + v(xdut.xstage1.gp_n)) / 2)
 let gate_level = (gate_total[$&n,$&hi] - gate_total[0,$&lim]) / $&per
 let drain_level = (drain_total[$&n,$&hi] - drain_total[0,$&lim]) / $&per
+let stage_gn_level = (stage_gn_total[$&n,$&hi] - stage_gn_total[0,$&lim]) / $&per
+let stage_gp_level = (stage_gp_total[$&n,$&hi] - stage_gp_total[0,$&lim]) / $&per
 let centre = time[0,$&lim] + $&per / 2
 
 * Each level's time constant runs from the step until its cycle mean stays
@@ -54,6 +58,20 @@ let drain_peak = vecmax(drain_error[$&step_index,$&lim])
 let drain_last = vecmax((drain_error gt (drain_peak / exp(1))) * index)
 let drain_tau_ns = 1e9 * (centre[$&drain_last] - $&t_step)
 
+let stage_gn_rest_v = mean(stage_gn_level[$&rest_lo,$&rest_hi])
+let stage_gn_final_v = mean(stage_gn_level[$&settled_lo,$&lim])
+let stage_gn_error = abs(stage_gn_level - stage_gn_final_v)
+let stage_gn_peak = vecmax(stage_gn_error[$&step_index,$&lim])
+let stage_gn_last = vecmax((stage_gn_error gt (stage_gn_peak / exp(1))) * index)
+let stage_gn_tau_ns = 1e9 * (centre[$&stage_gn_last] - $&t_step)
+
+let stage_gp_rest_v = mean(stage_gp_level[$&rest_lo,$&rest_hi])
+let stage_gp_final_v = mean(stage_gp_level[$&settled_lo,$&lim])
+let stage_gp_error = abs(stage_gp_level - stage_gp_final_v)
+let stage_gp_peak = vecmax(stage_gp_error[$&step_index,$&lim])
+let stage_gp_last = vecmax((stage_gp_error gt (stage_gp_peak / exp(1))) * index)
+let stage_gp_tau_ns = 1e9 * (centre[$&stage_gp_last] - $&t_step)
+
 echo "gate_rest_v = $&gate_rest_v"
 echo "gate_final_v = $&gate_final_v"
 let gate_peak_mv = 1e3 * gate_peak
@@ -67,6 +85,20 @@ let drain_peak_mv = 1e3 * drain_peak
 echo "drain_peak_mv = $&drain_peak_mv"
 if drain_last < settled_lo
   echo "drain_tau_ns = $&drain_tau_ns"
+end
+echo "stage_gn_rest_v = $&stage_gn_rest_v"
+echo "stage_gn_final_v = $&stage_gn_final_v"
+let stage_gn_peak_mv = 1e3 * stage_gn_peak
+echo "stage_gn_peak_mv = $&stage_gn_peak_mv"
+if stage_gn_last < settled_lo
+  echo "stage_gn_tau_ns = $&stage_gn_tau_ns"
+end
+echo "stage_gp_rest_v = $&stage_gp_rest_v"
+echo "stage_gp_final_v = $&stage_gp_final_v"
+let stage_gp_peak_mv = 1e3 * stage_gp_peak
+echo "stage_gp_peak_mv = $&stage_gp_peak_mv"
+if stage_gp_last < settled_lo
+  echo "stage_gp_tau_ns = $&stage_gp_tau_ns"
 end
 .endc
 .end

@@ -430,3 +430,86 @@ three corners: 1.40 dB at ss_cold, 1.14 dB at ff_cold and 4.97 dB at ff_hot,
 where the ramp compresses at 9.7 dBm against the staircase's 14.5 dBm
 (model, every corner; 0.95 dB at tt and 0.78 dB at ss_hot). The fit moves to
 settled drive with the model's own round of work.
+
+Stage round
+-----------
+
+The entries below are from the round that was to give each stage a
+common-mode loop. Runs are ``signoff sim`` runs of commit 81e5b26 or later,
+one bench at one corner, with the stage and bias extracted unless an entry
+says "schematic".
+
+Stage loop built on the schematic but not drawn
+-----------------------------------------------
+
+A common-mode loop per stage was built on the schematic (variant): the
+drains' mean through three 30 kohm bars, lifted a third of the way to
+``vdd_pa``, against two thirds of ``vdd_pa``, an NMOS pair on a tail fed from
+``vbn`` and switched with the stage, a PMOS mirror load whose output feeds
+both PMOS gates through 2 kohm, no low-Vt device left in the cell. A diode
+load as in the driver did not hold the drains, because the diode and the
+output PMOS run at very different Vds (-71 mV at ss_cold, +65 mV at
+ff_hot). With the mirror load the loop crossed over at 19 to 40 MHz with 81
+to 101 degrees of margin at the five corners (bias_loop, schematic), the
+tail had 196 mV beyond Vdsat at ss_cold (operating point), and the drains
+idled within 11 mV of mid-rail at every corner. Three things were still
+wrong when the round closed, so the variant did not land:
+
+- Under full drive the drains' mean sat 47 mV (ss_cold) to 82 mV (ff_hot)
+  under mid-rail after 30 ns (function, schematic): the pair was fully
+  steered and the 170 uA tail slewed the 12 pF gate nodes at about 7 mV/ns.
+- ``enable_recovery`` still read the record's 47.8 ns, now set by ``vbn``
+  (27 mV excursion at tt) after all four enable.
+- The stage current at ss_cold rose to +17% of typical, because the drains
+  moved from 0.63 V to mid-rail while the bias replica's drain stayed at
+  ``vbp``.
+
+The layout of the stage was not redrawn in the round, and without it the
+extracted core cannot hold the new schematic. The variant kept the step
+error at 1.02 dB at tt (1.25 dB as landed), 0.83 dB at ss_cold and 1.41 dB at
+ff_hot, with S21 at 15.9 dB at tt and 14.1 dB at ss_hot (function, sparam,
+schematic).
+
+Bias replica at mid-rail without the stage loop
+-----------------------------------------------
+
+``pa_bias`` was redrawn (variant) with its replica's drain at mid-rail behind
+a lifted loop (the tail 268 mV beyond Vdsat at ss_cold), the ``vbp`` loop
+removed and a five times larger ``vbd`` diode. DRC, LVS and the layout fault
+passed in the core configuration, but with the landed self-biased stage the
+stage current no longer followed the replica: -15.1% at ss_cold, +27.6% at
+ff_cold and +47.4% at ff_hot (bias), and the core bench failed at ss_cold
+and ff_hot. The stages' drains sit at 0.64 V at ss_cold and 1.34 V at ff_hot
+against the replica's mid-rail, and short devices follow that difference.
+The replica's move must land together with the stage loop, so it was not
+taken.
+
+Back-off step error and the bypass split
+----------------------------------------
+
+With the stages' bias settled (each pattern now runs 60 ns, and its output
+moves by 0.004 dB over its last two windows), the step error at tt is
+1.24 dB (function), the same as on 30 ns runs. The four-on primary is 1.42 dB
+under the one-on primary. Stage 1's drains span 0.03 to 1.74 V with four on
+and -0.03 to 1.89 V with one on, 102 mV over the rail's mean, so the one-on
+stage is pushed into a square wave by its tuned primary while the four-on
+stage is not. Moving the bypass to 4 pF on the driver and 4 pF on each stage
+rail (20 pF in all) gave 1.22 dB at tt with the same primary ratio, the rail
+rows at 20.9 and 12.1 ohm (function, rail, variant), so the split is not
+the lever. The stage's loop on the schematic gave 1.02 dB at tt (entry
+above).
+
+Driver loop made faster at a cost in gain
+-----------------------------------------
+
+The driver's termination mid-point now sits straight on ``vbd``, the loop's
+tail has a filtered copy of ``vbd``, and the PMOS gate feed fell from 2 kohm
+to about 360 ohm with a 1:24 mirror and a weak-inversion pair. The gate
+level's time constant after a step of drive fell from 48 to 9.4 ns at
+ss_cold, and the loop's closed time constant from about 3 to 1.1 to 1.8 ns
+(driver_step, bias_loop). The feed's loading costs 0.4 dB of S21 (12.53 dB
+at tt, 10.21 dB at ss_hot, against 12.95 and 10.60 dB). The driver drains'
+mean still falls under drive (0.79 to 0.24 V at ss_cold for a step to
++4 dBm), because the loop's gain is only 2 to 5 against the class-AB rise of
+the NMOS current. A five times larger ``vbd`` diode, which the plan books,
+waits for the bias redraw (entry above).
