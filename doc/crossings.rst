@@ -80,3 +80,63 @@ over 1 dB at all three crossings, as at the sign-off corners, and is part of
 the open ``function`` row.
 
 The rail's damping holds at every crossing, and K stays well above 1.
+
+Rerun with the extracted core
+-----------------------------
+
+The same benches were run again at commit f1d0c24, with the drawn stage and
+bias generator extracted and the drive chain of the landing before it
+(complementary driver, m = 0.38), with::
+
+    signoff sim design/aegen.toml BENCH --corner CORNER --samples 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - limit
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ff_hot_low_supply
+   * - bias, stage current against tt
+     - within 15%
+     - +28.9%
+     - -21.6%
+     - +3.9%
+   * - bias, quiescent total (mA)
+     - at most 40 at tt
+     - 41.7
+     - 33.6
+     - 39.8
+   * - sparam, S21 at 2.4 GHz (dB)
+     - at least 12
+     - 15.82
+     - 10.67
+     - 11.50
+   * - sparam, K minimum
+     - at least 1
+     - 27.3
+     - 12.6
+     - 30.3
+   * - rail, stage rail peak (ohm)
+     - at most 35
+     - 17.9
+     - 27.7
+     - 24.4
+   * - rail, driver rail peak (ohm)
+     - at most 35
+     - 10.5
+     - 9.5
+     - 10.4
+   * - function, step error (dB)
+     - at most 1
+     - 1.50
+     - 1.40
+     - 1.63
+
+The bias still fails where process and passives cross, by the same amounts
+as on the schematic, because the reference is unchanged. The gain now fails
+at both fast crossings: with high passives the stage current falls by 22%
+and S21 with it, and at 1.62 V the fast devices lose their supply's boost.
+Both stay listed as ``crossing_bias`` and ``crossing_gain``, and the step
+error is part of the open ``function`` row.

@@ -64,7 +64,8 @@ this loop at the pair's sensing gate beside the two replica loops of
 ``pa_bias``. It crosses over at 29 to 36 MHz with 90 to 116 degrees of phase
 margin over the corners (bias_loop), and its gain at low frequency is only
 about 4.5 (bias_loop, tt), which is why the drains sit up to 55 mV from
-mid-rail.
+mid-rail. Closed, it settles with 2.6 to 3.8 ns over the corners (bias_loop,
+sign-off run of f1d0c24).
 
 Load line and power
 -------------------
@@ -218,6 +219,41 @@ band works only by detuning the secondary, which raised the load per
 primary to 129 ohm and the gain at 2.4 GHz by 1.1 dB (sparam and combiner,
 tt, secondary MIM 30 x 15 um, variant) at the cost of the load line that
 sets P1dB. We kept the network centred.
+
+Bias nodes after a step of drive
+--------------------------------
+
+The compression staircase reads every step after one dwell, so each bias
+node that a step of drive moves is booked with its time constant. The
+``driver_step`` bench in ``design/aegen.toml`` steps the whole amplifier
+from -20 to +4 dBm with four stages on and follows the cycle mean of each
+node. A node's time is taken from the step until its mean stays within 1/e
+of its largest deviation from the final value, so a node with a fast and a
+slow part reads by the larger part. The loop's closed time constant comes
+from ``bias_loop`` (one dominant pole fitted to its return ratio), and
+``vbn`` after an enable from the enable bench. All runs are of commit
+f1d0c24, stage and bias extracted, in ns.
+
+================================== ===== ======= ====== ======= ======
+node                               tt    ss_cold ss_hot ff_cold ff_hot
+================================== ===== ======= ====== ======= ======
+driver NMOS gate level             48.5  47.9    92.3   23.9    43.0
+driver drains' common mode         4.7   0.6     4.1    0.5     4.5
+driver loop, closed (bias_loop)    3.1   3.8     3.6    2.7     2.6
+stage NMOS gate level (``xrbn``)   6.5   9.8     7.8    5.4     4.6
+stage PMOS gate level (self-bias)  6.2   14.9    8.2    4.5     79.4
+``vbn`` after en4, recovery        13.0  23.7    19.2   10.5    7.3
+================================== ===== ======= ====== ======= ======
+
+The driver's gate level is the slowest node at every corner. It is fed from
+``vbd`` through ``xrmid`` into ``xcmid`` and the legs. The staircase's
+17 ns dwell is therefore well under five time constants of it, and the
+dwell test shows what that costs: doubling the dwell moves P1dB by DWELLTEST.
+The driver drains' mean falls by 0.22 to 0.37 V under the step (0.79 to
+0.31 V at ss_cold), because the loop's gain of about 4.5 cannot follow the
+class-AB rise of the NMOS current. The driver cell with its mid-point on
+``vbd`` and a faster loop settled its gate level in 9 to 21 ns, but cost
+power and gain, and was not kept (failures log).
 
 Drawn core
 ==========

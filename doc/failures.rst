@@ -499,17 +499,26 @@ rows at 20.9 and 12.1 ohm (function, rail, variant), so the split is not
 the lever. The stage's loop on the schematic gave 1.02 dB at tt (entry
 above).
 
-Driver loop made faster at a cost in gain
------------------------------------------
+Faster driver loop not kept
+---------------------------
 
-The driver's termination mid-point now sits straight on ``vbd``, the loop's
-tail has a filtered copy of ``vbd``, and the PMOS gate feed fell from 2 kohm
-to about 360 ohm with a 1:24 mirror and a weak-inversion pair. The gate
-level's time constant after a step of drive fell from 48 to 9.4 ns at
-ss_cold, and the loop's closed time constant from about 3 to 1.1 to 1.8 ns
-(driver_step, bias_loop). The feed's loading costs 0.4 dB of S21 (12.53 dB
-at tt, 10.21 dB at ss_hot, against 12.95 and 10.60 dB). The driver drains'
-mean still falls under drive (0.79 to 0.24 V at ss_cold for a step to
-+4 dBm), because the loop's gain is only 2 to 5 against the class-AB rise of
-the NMOS current. A five times larger ``vbd`` diode, which the plan books,
-waits for the bias redraw (entry above).
+The driver's termination mid-point was put straight on ``vbd``, the loop's
+tail given a filtered copy of ``vbd``, and the PMOS gate feed cut from
+2 kohm to about 360 ohm with a 1:24 mirror and a weak-inversion pair. The
+driver's gate level then settled with 9.4 ns at ss_cold after a step of
+drive (driver_step; 48 ns with the landed cell), and the loop closed with 1.1 to 1.8 ns (bias_loop, ss_cold and
+ff_hot). The whole amplifier was worse with it in the sign-off run of
+commit 2c9cd36:
+
+- S21 fell by 0.4 dB (12.53 dB at tt, 10.21 dB at ss_hot), from the feed's
+  loading of the input.
+- The four-on primary at full drive fell from 1.75 to 1.68 V at tt, and the
+  step error rose to 1.52 dB at tt and 1.79 dB at ss_cold (function).
+- P1dB at ss_cold fell to 12.4 dBm, 11.9 dBm with the dwell doubled
+  (compression), and back-off DE to 16.8% there.
+
+The driver drains' mean falls under drive in both forms (0.79 to 0.24 V at
+ss_cold for a step to +4 dBm, driver_step), because the loop's gain of 2 to
+5 cannot follow the class-AB rise of the NMOS current. Why the faster
+loop costs swing was not isolated in the round. The cell went back to the landed loop. The stiffer ``vbd`` that the plan books for
+the mid-point waits for the bias redraw.
