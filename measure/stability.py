@@ -63,12 +63,7 @@ def gain_peak(frequency, gain_db):
     neighbours. A highest sample at either end of the sweep is no peak, and
     raises MeasureError.
     """
-    f = _real_vector(frequency, "frequency")
-    g = _real_vector(gain_db, "gain")
-    if len(f) != len(g):
-        raise MeasureError(f"{len(f)} frequencies but {len(g)} gain values")
-    if len(f) < 3 or not np.all(np.diff(f) > 0):
-        raise MeasureError("a gain peak needs three or more rising frequencies")
+    f, g = _gain_curve(frequency, gain_db, 3, "a gain peak")
     top = int(np.argmax(g))
     if top == 0 or top == len(g) - 1:
         raise MeasureError(f"the gain is highest at the sweep's edge, {f[top]:g} Hz")
@@ -88,12 +83,7 @@ def band_gain(frequency, gain_db, f_low, f_high):
     gain from f_low to f_high, edges included. A sweep that does not reach
     both edges raises MeasureError.
     """
-    f = _real_vector(frequency, "frequency")
-    g = _real_vector(gain_db, "gain")
-    if len(f) != len(g):
-        raise MeasureError(f"{len(f)} frequencies but {len(g)} gain values")
-    if len(f) < 2 or not np.all(np.diff(f) > 0):
-        raise MeasureError("a band needs two or more rising frequencies")
+    f, g = _gain_curve(frequency, gain_db, 2, "a band")
     if not f_low < f_high:
         raise MeasureError(f"the band's low edge {f_low:g} Hz is not under its high edge {f_high:g} Hz")
     if f[0] > f_low or f[-1] < f_high:
@@ -102,6 +92,16 @@ def band_gain(frequency, gain_db, f_low, f_high):
     inside = g[(f > f_low) & (f < f_high)]
     values = np.concatenate(([low, high], inside))
     return float(low), float(high), float(values.max() - values.min())
+
+
+def _gain_curve(frequency, gain_db, least, what):
+    f = _real_vector(frequency, "frequency")
+    g = _real_vector(gain_db, "gain")
+    if len(f) != len(g):
+        raise MeasureError(f"{len(f)} frequencies but {len(g)} gain values")
+    if len(f) < least or not np.all(np.diff(f) > 0):
+        raise MeasureError(f"{what} needs {least} or more rising frequencies")
+    return f, g
 
 
 def _complex_array(values, name):
