@@ -248,7 +248,10 @@ stage PMOS gate level (self-bias)  6.2   14.9    8.2    4.5     79.4
 The driver's gate level is the slowest node at every corner. It is fed from
 ``vbd`` through ``xrmid`` into ``xcmid`` and the legs. The staircase's
 17 ns dwell is therefore well under five time constants of it, and the
-dwell test shows what that costs: doubling the dwell moves P1dB by DWELLTEST.
+dwell test shows what that costs: doubling the dwell to 34 ns moves P1dB by
++0.06 dB at tt (16.65 to 16.71 dBm), -0.62 dB at ss_cold (14.72 to
+14.10 dBm) and +2.43 dB at ff_cold (10.28 to 12.71 dBm), against 0.3 dB
+allowed (compression with ``--at dwell=34n``, commit f1d0c24).
 The driver drains' mean falls by 0.22 to 0.37 V under the step (0.79 to
 0.31 V at ss_cold), because the loop's gain of about 4.5 cannot follow the
 class-AB rise of the NMOS current. The driver cell with its mid-point on

@@ -521,7 +521,9 @@ failures log.
      - serious
      - The staircase dwells 17 ns a step with 1 dB steps from -6 dBm, and
        the bench prints each step's drift. With the dwell doubled P1dB
-       moves DWELLTEST, so the ff_cold figure is no longer a sag.
+       moves +0.06 dB at tt, -0.62 dB at ss_cold and +2.43 dB at ff_cold, so
+       the ff_cold figure is still read on a sag: the driver's gate level
+       (24 to 92 ns) is slower than the dwell. Open.
      - compression at 17 and 34 ns, tt, ss_cold, ff_cold
      - yes
    * - 5.R13. With four on, the primary falls short of the one-on primary.

@@ -148,16 +148,16 @@ of a `make test` run of that commit.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 4c2685c, with an empty HOME, took
-3,116 s on 8 cores on 2026-12-23, with no other simulation running, and
-ended in SIGNOFF OPEN for `signoff/aegen.toml`, with every failure on the
-pending list, and SIGNOFF PASS for `signoff/core.toml`. The specification
-rows took 2,985 s of it. The longest benches are the compression bench,
-whose staircase with four and then two stages on takes 25 to 30 minutes a
-corner when all cores are busy, and the model bench, which adds the same
-four-on staircase to its four 150 ns ramps. That is over the 30 minutes that
-CI aims at. signoff's default limit of 30 minutes a run is raised for those
-two benches in `signoff/aegen.toml`.
+`.ci/run` on a clean clone of commit c5dd064, with an empty HOME, took
+1,022 s on 8 cores on 2026-12-23, while three compression runs of the dwell
+test (at the lowest priority) and a `make` on another clone ran beside it.
+It ended in SIGNOFF OPEN for `signoff/aegen.toml`, with every failure on the
+pending list, and SIGNOFF PASS for `signoff/core.toml`. The same sign-off
+run of f1d0c24, with the machine otherwise idle at its start, took 16 min
+and 101 core-minutes. The longest benches are the compression bench (four
+on and two on, 7 to 10 minutes a corner alone) and the model bench, which
+repeats the four-on staircase; both have raised limits in
+`signoff/aegen.toml`, because signoff stops a bench after 30 minutes.
 
 ## Documents
 
