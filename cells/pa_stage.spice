@@ -1,7 +1,7 @@
-* pa_stage: complementary push-pull stage with enable, self-biased PMOS and neutralisation
+* pa_stage: complementary push-pull stage with enable, a common-mode loop and neutralisation
 
 * one side: driver input to a drain on the primary
-.subckt pa_stage_half drv out gn gp en_on bias_on bias_off pre pre_b vbn vdd_pa vss_pa
+.subckt pa_stage_half drv out gn gp pb bias_on bias_off pre pre_b vbn vdd_pa vss_pa
 
 * input coupling, 20 pF
 xcin1 drv sw_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -48,36 +48,22 @@ xcgp6 sw_out gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * the line. A mid-rail switch here would not conduct at ss, -40 C and 1.62 V.
 xrbn vbn gn vss_pa sky130_fd_pr__res_high_po_0p35 l=1.1
 
-* PMOS gate self-bias from the drain
-* At DC the PMOS runs as a diode at the NMOS's current, which sets the
-* drains' common mode near vdd_pa - Vsg. The 5.5 kohm halves sit either side
-* of a 1 pF shunt, so the switch between them carries little RF and does
-* not pump the gate.
-xrfb1 out fb_out vss_pa sky130_fd_pr__res_high_po_0p35 l=4.6
-xcfb1 fb_out vdd_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* low-Vt pair, because a 1.8 V pair does not conduct at mid-rail at ss, -40 C, 1.62 V
-xsfb_n fb_out bias_on fb_gate vss_pa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsfb_p fb_out bias_off fb_gate vdd_pa sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2
-+ ad=1.16 as=2.64 pd=0.58 ps=11.3
-xcfb2 fb_gate vdd_pa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrfb2 fb_gate gp vss_pa sky130_fd_pr__res_high_po_0p35 l=4.6
+* PMOS gate feed from the common-mode loop, 2 kohm against the RF
+xrfeed pb gp vss_pa sky130_fd_pr__res_high_po_0p35 l=1.3
 
 * precharge: the PMOS gate tied to its own drain for the pulse, while sw_out
 * is held at ground so the coupling caps' charge does not return later.
-* The 80 um PMOS moves the 12 pF gate node down from vdd_pa and turns off near
-* mid-rail, where the 48 um low-Vt NMOS takes over. At ss_cold the pulse still
-* ends short of the final Vsg (design review finding 18).
+* The PMOS pulls the gate node down from vdd_pa and the NMOS lifts the drain
+* from ground, so between them the tie conducts at every corner.
 xpcsw sw_out pre vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 + ad=5.8 as=7.5 pd=2.3 ps=13
-xpcp_n out pre gp vss_pa sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12
+xpcp_n out pre gp vss_pa sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12
 + ad=6.96 as=8.12 pd=3.48 ps=11.48
 xpcp_p out pre_b gp vdd_pa sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=4.64 ps=14.64
-
-* off clamp, PMOS gate to vdd_pa
-xclp gp en_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=3.3 pd=0.58 ps=13.3
+* the loop's output takes the gate's preset level through the feed's bypass
+xpcb pb pre_b gp vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output devices, 5 um fingers, drains inside
 * 320 um NMOS: about 15 mA at the swing peak with 0.45 V on the gate at ss, 85 C
@@ -138,8 +124,55 @@ xbinvp bias_off bias_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * two sides, drv_p drives out_p
-xhalf_p drv_p out_p gn_p gp_p en_on bias_on bias_off pre pre_b vbn vdd_pa vss_pa pa_stage_half
-xhalf_n drv_n out_n gn_n gp_n en_on bias_on bias_off pre pre_b vbn vdd_pa vss_pa pa_stage_half
+xhalf_p drv_p out_p gn_p gp_p pb bias_on bias_off pre pre_b vbn vdd_pa vss_pa pa_stage_half
+xhalf_n drv_n out_n gn_n gp_n pb bias_on bias_off pre pre_b vbn vdd_pa vss_pa pa_stage_half
+
+* common-mode loop
+* The drains' mean is lifted a third of the way to the loop's supply and
+* compared with two thirds of it, so the NMOS pair's tail keeps its
+* saturation at ss, -40 C and 1.62 V. The loop's output pb integrates on the
+* PMOS gate nodes behind their feeds, so it needs no compensation cap. All
+* of it is switched with the stage: the PMOS switch takes both dividers' current.
+xlsw vdd_loop en_off vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
++ ad=2.9 as=4.6 pd=1.16 ps=12.6
+
+* sense, three equal 30 kohm bars
+xrcm_p out_p cm vss_pa sky130_fd_pr__res_high_po_0p35 l=26.5
+xrcm_n out_n cm vss_pa sky130_fd_pr__res_high_po_0p35 l=26.5
+xrcm_up vdd_loop cm vss_pa sky130_fd_pr__res_high_po_0p35 l=26.5
+* 0.1 pF keeps the drains' 2f0 common mode off the pair
+xccm cm vss_pa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* reference, three equal bars; the caps split as the bars do, so the
+* reference is two thirds of the supply from the moment it switches on
+xrref1 vdd_loop ref vss_pa sky130_fd_pr__res_high_po_0p35 l=30
+xrref2 ref ref_mid vss_pa sky130_fd_pr__res_high_po_0p35 l=30
+xrref3 ref_mid vss_pa vss_pa sky130_fd_pr__res_high_po_0p35 l=30
+xcref_up vdd_loop ref sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcref_dn ref vss_pa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* tail from vbn, six output fingers, about 170 uA: it sets a crossover near
+* 40 MHz, a closed-loop time constant near 4 ns
+xtail tail tail_gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=5.8 pd=1.74 ps=13.6
+xtail_on vbn bias_on tail_gate vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_off tail_gate bias_off vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair at l = 0.5, because its offset is the drains' offset from mid-rail
+xcm_a ca cm tail vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=11.8
+xcm_b pb ref tail vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=11.8
+* mirror load of 5 um fingers at l = 0.15, since l = 0.5 needs 1.3 V of Vsg at ss, -40 C
+xld_a ca ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=5.8 pd=1.74 ps=13.6
+xld_b pb ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=5.8 pd=1.74 ps=13.6
+
+* off clamp on the loop's side of the gate feeds, so no DC flows in them
+xclp pb en_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=3.3 pd=0.58 ps=13.3
 
 * primary short for an off stage
 * 160 um across the primary gives about 3 ohm, as two 320 um NMOS at full
