@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # per loop: cell, sensed node, and the loop amplifier node on the sensing device's channel
 LOOPS = {"n": ("pa_bias", "dn", "fn"), "p": ("pa_bias", "dp", "fp"),
-         "drv": ("pa_driver", "cm", "ca")}
+         "drv": ("pa_driver", "cm", "ca"),
+         "stage": ("pa_stage", "cm", "ca")}
 
 
 def build_deck(folder):
@@ -47,7 +48,7 @@ def figures():
     for name in LOOPS:
         data = table(f"bias_loop_{name}.txt")
         pm, ugf = phase_margin(data["frequency"], data[f"loop_{name}"])
-        label = "drv_cm" if name == "drv" else f"vb{name}"
+        label = {"drv": "drv_cm", "stage": "stage_cm"}.get(name, f"vb{name}")
         emit(f"pm_{label}_deg", pm)
         emit(f"ugf_{label}_mhz", ugf / 1e6)
         margins.append(pm)
