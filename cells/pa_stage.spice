@@ -151,8 +151,8 @@ xrref3 ref_mid vss_pa vss_pa sky130_fd_pr__res_high_po_0p35 l=30
 xcref_up vdd_loop ref sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcref_dn ref vss_pa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* tail from vbn, six output fingers, about 170 uA: it sets a crossover near
-* 40 MHz, a closed-loop time constant near 4 ns
+* tail from vbn, six output fingers, 135 to 180 uA: crossover 19 to 40 MHz
+* over the corners, highest at ss, -40 C
 xtail tail tail_gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
 + ad=4.35 as=5.8 pd=1.74 ps=13.6
 xtail_on vbn bias_on tail_gate vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
