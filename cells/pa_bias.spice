@@ -1,6 +1,6 @@
-* pa_bias: class-AB bias generator, CTAT plus PTAT reference and replica loops
+* pa_bias: class-AB bias generator, CTAT plus PTAT reference, NMOS replica loop
 
-.subckt pa_bias vbn vbp vbd vdd vss
+.subckt pa_bias vbn vbd vdd vss
 
 * CTAT leg: I = Vgs(mc1) / rc, about 6.5 uA
 * mc1 is short, so its threshold moves with process. It is four times the
@@ -65,54 +65,46 @@ xnm_p pm sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 
-* mid-supply reference for the PMOS replica's drain
-xrmid1 vdd mid vss sky130_fd_pr__res_high_po_0p35 l=40
-xrmid2 mid vss vss sky130_fd_pr__res_high_po_0p35 l=40
-
 * NMOS replica: 8 of a stage side's 64 fingers, about 420 uA
-* Its drain is held at vbp, the Vsg below vdd at which the stages' self-biased
-* PMOS sits, so the replica sees the stages' own drain level at every corner.
+* The loop holds its drain at mid-rail, where the stages' common-mode loops
+* hold their drains.
 xsrc_n dn pm vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=42
 + ad=34.8 as=36.5 pd=14 ps=24.6
 xrep_n dn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 + ad=5.8 as=7.5 pd=2.3 ps=13
 
-* PMOS replica: 24 of a stage side's 192 fingers, about 420 uA at vdd/2
-xrep_p dp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=19.1 pd=7 ps=17.6
-xsnk_p dp sum vss vss sky130_fd_pr__nfet_01v8 w=105 l=1 nf=21
-+ ad=8.7 as=10.4 pd=3.5 ps=14.1
+* replica drain lifted a third of the way to vdd, compared with two thirds of vdd
+* The loop amplifier's inputs then sit near 2/3 vdd, which keeps its tail
+* saturated at 1.62 V and -40 C. The lift feeds about 4 uA (1%) into the
+* replica's drain, so the replica carries 1% more than xsrc_n gives it.
+xrlift_a dn dn_lift vss sky130_fd_pr__res_high_po_0p35 l=60
+xrlift_b dn_lift vdd vss sky130_fd_pr__res_high_po_0p35 l=120
+xrref_a vdd ref vss sky130_fd_pr__res_high_po_0p35 l=60
+xrref_b ref vss vss sky130_fd_pr__res_high_po_0p35 l=120
+* the reference's ripple filter, 1.8 pF
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* loop amplifiers, 10 uA tails: each output steers its line's feeder
-* Wide input pairs run in weak inversion, to keep the tails saturated at 1.62 V and -40 C.
+* loop amplifier, 10 uA tail: its output steers the vbn line's feeder
+* Wide input pair in weak inversion, so the tail keeps its Vds at 1.62 V and -40 C.
 xta_n tn sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.6 ps=4.6
-xina_n an_l vbp tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
+xina_n an_l ref tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
-xinb_n fn dn tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
+xinb_n fn dn_lift tn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 xlda_n an_l an_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
 xldb_n fn an_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
 
-xta_p tp sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.6 ps=4.6
-xina_p ap_l mid tp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
-+ ad=5.8 as=7.5 pd=2.3 ps=13.3
-xinb_p fp dp tp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
-+ ad=5.8 as=7.5 pd=2.3 ps=13.3
-xlda_p ap_l ap_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.6 ps=8.6
-xldb_p fp ap_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.6 ps=8.6
-
-* line drivers: a diode on each line makes it a few tens of ohms, so the
+* line driver: a diode on the line makes it a few tens of ohms, so the
 * charge that the stage gates pull when RF starts or a stage enables does not
 * move it; the loop trims the diode's current through its feeder
-* vbn: 16-finger NMOS diode, fed by a PMOS the loop steers (about 1 mA)
-xfeed_n vbn fn vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16
-+ ad=23.2 as=24.9 pd=9.3 ps=19.9
+* vbn: 16-finger NMOS diode, fed by a PMOS the loop steers (about 0.7 mA)
+* The feeder is short and wide so its gate sits above the loop amplifier's
+* tail: at ss_cold, 160/0.5 needed 1.31 V of Vsg and left fn under tn.
+xfeed_n vbn fn vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=0.15 nf=64
++ ad=106 as=109 pd=661 ps=682
 xline_n vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.3 pd=4.6 ps=15.6
 * feeder gate compensation, 7 pF: the loop's dominant pole
@@ -120,18 +112,7 @@ xcfn1 fn vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfn2 fn vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfn3 fn vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcfn4 fn vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* vbp: 64-finger PMOS diode, fed by an NMOS the loop steers (about 1 mA)
-xfeed_p vbp fp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
-+ ad=5.8 as=7.5 pd=2.3 ps=13.3
-xline_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64
-+ ad=46.4 as=48.1 pd=18.6 ps=29.2
-* feeder gate compensation, 3.6 pF. With the layout's wiring the vbp loop
-* kept only 35 degrees at tt on half of this, so the second cap halves its
-* crossover.
-xcfp fp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfp2 fp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* line decoupling, 20 pF each
+* line decoupling, 20 pF
 xcbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -143,21 +124,12 @@ xcbn8 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbn9 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbn10 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbn11 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=12
-xcbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp7 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp8 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp9 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp10 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbp11 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=12
 
-* driver bias: diode of the driver's fingers (4 of 160), 1/40 of about 10 mA
-xsrc_d vbd pb vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=13
-+ ad=36.3 as=38 pd=14.5 ps=28.8
-xrep_d vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=4.6 pd=1.2 ps=12.1
+* driver bias: diode of 20 of the driver's 5 um fingers, about 100 ohm, since
+* the driver's termination mid-point sits on vbd; fed at the old density
+* (4 fingers at 135 uA), so the driver's idle current is unchanged
+xsrc_d vbd pb vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=1 nf=26
++ ad=42.9 as=46.2 pd=269 ps=289
+xrep_d vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
++ ad=16.5 as=18.2 pd=107 ps=117
 .ends

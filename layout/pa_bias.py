@@ -17,16 +17,15 @@ SLOT = 32.0        # MIM pitch
 RAIL_W = 3.0
 RES_PITCH = 1.5
 
-REPLICAS = {"rep_n", "rep_p", "rep_d"}
+REPLICAS = {"rep_n", "rep_d"}
 
 # device rows, left to right: name, finger width, l, nf, drain, gate, source
 # (source None: on the bulk rail, tied down to the row's tap)
 N1 = [
-    ("snk_p", 5, 1, 21, "dp", "sum", None),
     ("nm_p", 5, 1, 2, "pm", "sum", None),
     ("nm", 5, 1, 2, "sum", "sum", None),
     ("line_n", 5, 0.15, 16, "vbn", "vbn", None),
-    ("rep_d", 5, 0.15, 4, "vbd", "vbd", None),
+    ("rep_d", 5, 0.15, 20, "vbd", "vbd", None),
     ("rep_n", 5, 0.15, 8, "dn", "vbn", None),
 ]
 N2 = [
@@ -39,19 +38,13 @@ N2 = [
     ("su_sense1", 10, 0.5, 1, "su", "cx", None),
     ("su_sense2", 10, 0.5, 1, "su2", "pa", None),
     ("ta_n", 2, 1, 1, "tn", "sum", None),
-    ("ina_n", 10, 0.5, 4, "an_l", "vbp", "tn"),
-    ("inb_n", 10, 0.5, 4, "fn", "dn", "tn"),
-    ("ta_p", 2, 1, 1, "tp", "sum", None),
-    ("ina_p", 10, 0.5, 4, "ap_l", "mid", "tp"),
-    ("inb_p", 10, 0.5, 4, "fp", "dp", "tp"),
-    ("feed_p", 10, 0.5, 4, "vbp", "fp", None),
+    ("ina_n", 10, 0.5, 4, "an_l", "ref", "tn"),
+    ("inb_n", 10, 0.5, 4, "fn", "dn_lift", "tn"),
 ]
 P1 = [
     ("mc3", 5, 1, 2, "cd", "cd", None),
     ("mc5", 5, 1, 2, "cx", "cd", None),
-    ("src_d", 4, 1, 13, "vbd", "pb", None),
-    ("line_p", 5, 0.15, 64, "vbp", "vbp", None),
-    ("rep_p", 5, 0.15, 24, "dp", "vbp", None),
+    ("src_d", 10, 1, 26, "vbd", "pb", None),
 ]
 P2 = [
     ("pm", 10, 1, 4, "pm", "pm", None),
@@ -65,9 +58,7 @@ P3 = [
     ("mp4", 8, 1, 1, "pa", "pb", None),
     ("lda_n", 4, 0.5, 1, "an_l", "an_l", None),
     ("ldb_n", 4, 0.5, 1, "fn", "an_l", None),
-    ("lda_p", 4, 0.5, 1, "ap_l", "ap_l", None),
-    ("ldb_p", 4, 0.5, 1, "fp", "ap_l", None),
-    ("feed_n", 10, 0.5, 16, "vbn", "fn", None),
+    ("feed_n", 10, 0.15, 64, "vbn", "fn", None),
 ]
 P4 = [
     ("su_pull", 0.5, 20, 1, "su", "vss", None),
@@ -81,25 +72,23 @@ BANK_LOW = [
     [("cbn%d" % i, "vbn", "vss", 30, 30) for i in range(1, 7)],
     [("cbn11", "vbn", "vss", 30, 12)]
     + [("cbn%d" % i, "vbn", "vss", 30, 30) for i in range(7, 11)]
-    + [("cfp", "fp", "vss", 30, 30)],
+    + [("cref", "ref", "vss", 30, 30)],
 ]
 BANK_HIGH = [
-    [("cbp%d" % i, "vbp", "vdd", 30, 30) for i in range(1, 7)],
-    [("cbp11", "vbp", "vdd", 30, 12)]
-    + [("cbp%d" % i, "vbp", "vdd", 30, 30) for i in range(7, 11)] + [("cfp2", "fp", "vdd", 30, 30)],
     [("cfn%d" % i, "fn", "vdd", 30, 30) for i in range(1, 5)]
     + [None, ("ccy", "cy", "cx", 20, 20)],
 ]
 
-PINS = {"vbn": "N1", "vbd": "N1", "vbp": "P1"}
-PROBES = ["dn", "fn", "dp", "fp"]
+PINS = {"vbn": "N1", "vbd": "N1"}
+PROBES = ["dn", "dn_lift", "fn"]
 
-# resistor chains: xrc as 12 x 11 um, xrmid1 and xrmid2 as 4 x 10 um each
+# resistor chains: xrc as 12 x 11 um; the lift and the reference each as
+# 6 + 12 segments of 10 um, so their 1:2 ratios match segment for segment
 RC_SEGMENTS = [11.0] * 12
-RMID_SEGMENTS = [10.0] * 8
+DIVIDER_SEGMENTS = [10.0] * 18
 RP_LENGTH = 2.5
 Y_RES = 0.5
-RES_NETS = ["cx", "vss", "mid", "vdd", "ps"]
+RES_NETS = ["cx", "vss", "dn", "dn_lift", "vdd", "ref", "ps"]
 
 cv = Canvas("pa_bias")
 
@@ -288,18 +277,21 @@ def m4_to_trunk(net, x0, y):
 
 # resistor row
 drops = []
-x = X_RIGHT - (len(RC_SEGMENTS) + len(RMID_SEGMENTS)) * RES_PITCH - 3.0
+x = X_RIGHT - (len(RC_SEGMENTS) + 2 * len(DIVIDER_SEGMENTS)) * RES_PITCH - 3.0
 rc = chain(x, RC_SEGMENTS)
 res_drop(drops, "cx", rc[0].a, rc[0].a[1] + 0.1)
 res_drop(drops, "vss", rc[-1].a, rc[-1].a[1] + 0.1)
 
-x += len(RC_SEGMENTS) * RES_PITCH
-rmid = chain(x, RMID_SEGMENTS)
-res_drop(drops, "vdd", rmid[0].a, rmid[0].a[1] + 0.1)
-res_drop(drops, "mid", rmid[3].a, rmid[3].a[1] + 0.1)
-res_drop(drops, "vss", rmid[-1].a, rmid[-1].a[1] + 0.1)
+dividers = []
+for low_end, tap, high_end in (("dn", "dn_lift", "vdd"), ("vdd", "ref", "vss")):
+    x += len(dividers[-1] if dividers else RC_SEGMENTS) * RES_PITCH
+    segments = chain(x, DIVIDER_SEGMENTS)
+    res_drop(drops, low_end, segments[0].a, segments[0].a[1] + 0.1)
+    res_drop(drops, tap, segments[5].a, segments[5].a[1] + 0.1)
+    res_drop(drops, high_end, segments[-1].a, segments[-1].a[1] + 0.1)
+    dividers.append(segments)
 
-x += len(RMID_SEGMENTS) * RES_PITCH + 0.5
+x += len(DIVIDER_SEGMENTS) * RES_PITCH + 0.5
 rp = Res(cv, x, Y_RES, RP_LENGTH)
 # the lower end steps aside so its riser clears the upper end's stack
 cv.rect(M1, rp.a[0], rp.a[1], rp.a[2] + 0.8, rp.a[1] + 0.6)
@@ -307,7 +299,7 @@ stack(M1, rp.a[0] + 0.725, rp.a[1] + 0.1)
 drops.append(("ps", rp.a[0] + 0.725, rp.a[1] + 0.1))
 res_drop(drops, "vss", rp.b, rp.b[3] - 0.5)
 
-top = max(s.height for s in rc + rmid) + Y_RES + 0.2
+top = max(s.height for s in rc + dividers[0] + dividers[1]) + Y_RES + 0.2
 # The resistors sit closer than the rpm and psdm spacing rules allow, so one
 # rpm and one psdm cover the whole array.
 for layer in (RPM, PSDM):
@@ -331,7 +323,7 @@ for row, devices in PMOS_ROWS:
 low = bank(BANK_LOW, y_split - 1.0 - SLOT - 30.0)
 high = bank(BANK_HIGH, y_split + 1.0)
 y_bottom = min(0.0, y_split - 1.0 - SLOT - 30.0 - 0.2)
-y_top = max(base, y_split + 1.0 + 2 * SLOT + 30.0 + 0.2)
+y_top = max(base, y_split + 1.0 + (len(BANK_HIGH) - 1) * SLOT + 30.0 + 0.2)
 
 # rails
 cv.pin(M3, "vss", (X_RAIL, y_bottom, X_RAIL + RAIL_W, y_split - 0.4))
@@ -340,16 +332,19 @@ for tap in tap_lines:
     via(cv, M1, M3, (X_RAIL, tap[1], X_RAIL + RAIL_W, tap[3]))
 
 # bottom plates to the rails
-for line in low + high[:2]:
+for line in low:
     bottom = [p for p in line if p][-1][3]
     cv.rect(M3, bottom[2] - 0.5, bottom[1] + 5.0, X_RAIL + 0.5, bottom[1] + 25.0)
+# the compensation bank's vdd plates pass over the Miller cap to the rail
+fn_bottom = high[0][3][3]
+cv.rect(M3, fn_bottom[2] - 0.5, fn_bottom[1] + 23.0, X_RAIL + 0.5, fn_bottom[1] + 29.0)
 
 # top plates to the trunks
-for net, cap in (("vbn", low[0][-1]), ("fp", low[1][-1]), ("vbp", high[0][-1]), ("fp", high[1][-1])):
+for net, cap in (("vbn", low[0][-1]), ("ref", low[1][-1])):
     m4_to_trunk(net, cap[2][2] - 1.0, cap[2][1] + 14.0)
-fn_top = high[2][3][2]
+fn_top = high[0][3][2]
 m4_to_trunk("fn", fn_top[2] - 1.0, fn_top[1] + 25.0)
-cy_top, cx_bottom = high[2][5][2], high[2][5][3]
+cy_top, cx_bottom = high[0][5][2], high[0][5][3]
 m4_to_trunk("cy", cy_top[2] - 1.0, cy_top[1] + 9.0)
 
 # the Miller cap's bottom plate leaves on a met3 tab and crosses the vdd rail on met4
