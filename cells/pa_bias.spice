@@ -75,8 +75,8 @@ xrep_n dn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 
 * replica drain lifted a third of the way to vdd, compared with two thirds of vdd
 * The loop amplifier's inputs then sit near 2/3 vdd, which keeps its tail
-* saturated at 1.62 V and -40 C. The lift feeds about 4 uA (1%) into the
-* replica's drain, so the replica carries 1% more than xsrc_n gives it.
+* saturated at 1.62 V and -40 C. The lift feeds about 5 uA (1.3%) into the
+* replica's drain, so the replica carries 1.3% more than xsrc_n gives it.
 xrlift_a dn dn_lift vss sky130_fd_pr__res_high_po_0p35 l=60
 xrlift_b dn_lift vdd vss sky130_fd_pr__res_high_po_0p35 l=120
 xrref_a vdd ref vss sky130_fd_pr__res_high_po_0p35 l=60
