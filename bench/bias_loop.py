@@ -1,4 +1,4 @@
-"""Phase margins of the replica loops of pa_bias and the driver's common-mode loop."""
+"""Phase margins of the vbn loop of pa_bias and of the driver's and first stage's common-mode loops."""
 
 import os
 import subprocess
@@ -12,7 +12,7 @@ from measure.waves import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 
 # per loop: cell, sensed node, and the loop amplifier node on the sensing device's channel
-LOOPS = {"n": ("pa_bias", "dn", "fn"), "p": ("pa_bias", "dp", "fp"),
+LOOPS = {"n": ("pa_bias", "dn_lift", "fn"),
          "drv": ("pa_driver", "cm", "ca"),
          "stage": ("pa_stage", "cm", "ca")}
 

@@ -1,4 +1,4 @@
-* Aegen bias loops: return ratio of the vbn and vbp loops in pa_bias and of
+* Aegen bias loops: return ratio of the vbn loop in pa_bias and of
 * the driver's and the first stage's common-mode loops
 * A unit AC voltage is injected at each loop's probe in turn, in the whole
 * amplifier with all four stages on, so the lines carry their real loads.
@@ -16,16 +16,10 @@ set wr_vecnames
 
 alter @v.xdut.xbias.vprobe_n[acmag] = 1
 ac dec 40 1k 10g
-let loop_n = -v(xdut.xbias.dn)/v(xdut.xbias.dn_sense)
+let loop_n = -v(xdut.xbias.dn_lift)/v(xdut.xbias.dn_lift_sense)
 wrdata bias_loop_n.txt loop_n
 
 alter @v.xdut.xbias.vprobe_n[acmag] = 0
-alter @v.xdut.xbias.vprobe_p[acmag] = 1
-ac dec 40 1k 10g
-let loop_p = -v(xdut.xbias.dp)/v(xdut.xbias.dp_sense)
-wrdata bias_loop_p.txt loop_p
-
-alter @v.xdut.xbias.vprobe_p[acmag] = 0
 alter @v.xdut.xdriver.vprobe_drv[acmag] = 1
 ac dec 40 1k 10g
 let loop_drv = -v(xdut.xdriver.cm)/v(xdut.xdriver.cm_sense)

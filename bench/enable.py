@@ -10,9 +10,9 @@ T_ENABLE = 6e-9
 TAIL = 2e-9
 
 # Bands. The stages idle near weak inversion, where gm/Id is 15 to 20 /V, so
-# 2 mV on vbn or vbp moves a stage's current by 3 to 4%, a quarter of the
-# quiescent-current tolerance. The drains' common mode moves about 10 mV per
-# mV on vbp, so its band is the same 2 mV seen at the drains.
+# 2 mV on vbn moves a stage's current by 3 to 4%, a quarter of the
+# quiescent-current tolerance. The drains' common mode is held by each
+# stage's loop; 20 mV is a tenth of its allowed distance from mid-rail.
 LINE_BAND = 2e-3
 COMMON_BAND = 20e-3
 # The driver drains feed the active stages' NMOS gates through the coupling
@@ -68,7 +68,7 @@ def en4_step(times):
     # against the run in which en4 stays low.
     stepped = table("enable_en4.txt")
     held = table("enable_en4_ref.txt")
-    for line in ("vbn", "vbp"):
+    for line in ("vbn",):
         t, y = averaged(stepped, f"v(xdut.{line})")
         t_ref, y_ref = averaged(held, f"v(xdut.{line})")
         report("en4", line, t, y - on_grid(t_ref, y_ref, t), 0.0, LINE_BAND, times)
@@ -105,7 +105,7 @@ def all_step(times):
     # before the step is the final one. Each stage's common mode is taken
     # against stage 1 of the en4 run, which ends in the same pattern.
     wave = table("enable_all.txt")
-    for line in ("vbn", "vbp"):
+    for line in ("vbn",):
         t, y = averaged(wave, f"v(xdut.{line})")
         before = (t >= T_ENABLE - TAIL) & (t < T_ENABLE)
         report("all", line, t, y, float(np.mean(y[before])), LINE_BAND, times)

@@ -17,7 +17,7 @@ ven en 0 {vdd}
 vdrv_p drv_p 0 dc 1.2 ac 0.5
 vdrv_n drv_n 0 dc 1.2 ac 0.5 180
 
-xbias vbn vbp vbd vdd vss pa_bias
+xbias vbn vbd vdd vss pa_bias
 xstage1 drv_p drv_n out1_p out1_n en vbn vdd_pa vss_pa pa_stage
 xstage2 drv_p drv_n out2_p out2_n en vbn vdd_pa vss_pa pa_stage
 xstage3 drv_p drv_n out3_p out3_n en vbn vdd_pa vss_pa pa_stage

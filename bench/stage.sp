@@ -36,7 +36,7 @@ vdrive_n src_n 0 dc 1.2 sin(1.2 {amp} {fin} 0 0 180)
 rsrc_p src_p drv_p 6.25
 rsrc_n src_n drv_n 6.25
 
-xbias vbn vbp vbd vdd vss pa_bias
+xbias vbn vbd vdd vss pa_bias
 xstage1 drv_p drv_n out1_p out1_n en vbn vdd_pa1 vss_pa1 pa_stage
 xstage2 drv_p drv_n out2_p out2_n en vbn vdd_pa2 vss_pa2 pa_stage
 xstage3 drv_p drv_n out3_p out3_n en vbn vdd_pa3 vss_pa3 pa_stage

@@ -5,7 +5,7 @@
 + vdd_drv vss_drv vdd vss
 
 xdriver rf_inp rf_inn drv_p drv_n vbd vdd_drv vss_drv pa_driver
-xbias vbn vbp vbd vdd vss pa_bias
+xbias vbn vbd vdd vss pa_bias
 
 * drive bus to the four stages, about 300 um of wide metal
 cwire_drv_p drv_p vss_drv 60f
@@ -21,7 +21,6 @@ xbypass vdd_pa1 vss_pa1 vdd_pa2 vss_pa2 vdd_pa3 vss_pa3 vdd_pa4 vss_pa4 vdd_drv 
 
 * bias lines, about 400 um each
 cwire_vbn vbn vss 40f
-cwire_vbp vbp vss 40f
 
 xcombiner out1_p out1_n out2_p out2_n out3_p out3_n out4_p out4_n rf_out rf_gnd pa_combiner
 .ends
