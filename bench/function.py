@@ -44,6 +44,9 @@ def figures():
         emit(f"drain_low_k{k}_v", lowest)
         rail = cycle_mean(t, wave["v(vdd_pa1)"] - ground, FIN, t[-1], CYCLES)
         emit(f"drain_over_rail_k{k}_mv", 1e3 * (highest - rail))
+        # the drains' mean against mid-rail, which the stage's loop holds
+        mean = 0.5 * (wave["v(xdut.out1_p)"] + wave["v(xdut.out1_n)"]) - ground
+        emit(f"drain_cm_k{k}_mv", 1e3 * (cycle_mean(t, mean, FIN, t[-1], CYCLES) - rail / 2))
     emit("primary_ratio_db", 20 * math.log10(primary[4] / primary[1]))
 
     errors = []

@@ -59,13 +59,14 @@ xsum_p sum pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1
 xnm sum sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=0.6 ps=11.3
 
-* PMOS master for the sources
-xnm_p pm sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
-+ ad=1.45 as=2.9 pd=0.6 ps=11.3
+* PMOS master for the sources, 0.86 of the NMOS master: the replica then sets
+* about 5 mA a stage with the drains at mid-rail
+xnm_p pm sum vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=1 nf=2
++ ad=1.25 as=2.49 pd=0.58 ps=9.9
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 
-* NMOS replica: 8 of a stage side's 64 fingers, about 420 uA
+* NMOS replica: 8 of a stage side's 64 fingers, about 300 uA
 * The loop holds its drain at mid-rail, where the stages' common-mode loops
 * hold their drains.
 xsrc_n dn pm vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=42

@@ -22,7 +22,7 @@ REPLICAS = {"rep_n", "rep_d"}
 # device rows, left to right: name, finger width, l, nf, drain, gate, source
 # (source None: on the bulk rail, tied down to the row's tap)
 N1 = [
-    ("nm_p", 5, 1, 2, "pm", "sum", None),
+    ("nm_p", 4.3, 1, 2, "pm", "sum", None),
     ("nm", 5, 1, 2, "sum", "sum", None),
     ("line_n", 5, 0.15, 16, "vbn", "vbn", None),
     ("rep_d", 5, 0.15, 20, "vbd", "vbd", None),
