@@ -86,9 +86,12 @@ def en4_step(times):
         t_ref, y_ref = stage_current(held, stage)
         reference = tail_mean(t_ref, y_ref)
         emit(f"en4_i{stage}_ma", 1e3 * tail_mean(t, y))
+        # four on draw more from each stage than three, so each current
+        # settles to its own new level
         relative = (y - on_grid(t_ref, y_ref, t)) / reference
-        emit(f"en4_i{stage}_pct", 100 * excursion(t, relative, T_ENABLE, 0.0))
-        elapsed, settled = recovery_time(t, relative, T_ENABLE, CURRENT_BAND, 0.0)
+        final = tail_mean(t, relative)
+        emit(f"en4_i{stage}_pct", 100 * excursion(t, relative, T_ENABLE, final))
+        elapsed, settled = recovery_time(t, relative, T_ENABLE, CURRENT_BAND, final)
         if not settled:
             print(f"note: en4: stage {stage}'s current still outside +-{100 * CURRENT_BAND:g}% at the end of the run")
         emit(f"en4_i{stage}_ns", 1e9 * elapsed)
@@ -101,28 +104,39 @@ def en4_step(times):
 
 
 def all_step(times):
-    # With every stage off the lines carry no gate current, so their value
-    # before the step is the final one. Each stage's common mode is taken
-    # against stage 1 of the en4 run, which ends in the same pattern.
+    # The RF start's own disturbance of the driver is still decaying at the
+    # step, so every signal is taken against the run with all four on from
+    # the start, which ends in the same pattern.
     wave = table("enable_all.txt")
-    for line in ("vbn",):
-        t, y = averaged(wave, f"v(xdut.{line})")
-        before = (t >= T_ENABLE - TAIL) & (t < T_ENABLE)
-        report("all", line, t, y, float(np.mean(y[before])), LINE_BAND, times)
-    reference = table("enable_en4.txt")
+    held = table("enable_all_ref.txt")
+    t, y = averaged(wave, "v(xdut.vbn)")
+    t_ref, y_ref = averaged(held, "v(xdut.vbn)")
+    report("all", "vbn", t, y - on_grid(t_ref, y_ref, t), 0.0, LINE_BAND, times)
     t, y = driver_mode(wave)
-    t_ref, y_ref = driver_mode(reference)
+    t_ref, y_ref = driver_mode(held)
     report("all", "driver_cm", t, y - on_grid(t_ref, y_ref, t), 0.0, DRIVER_BAND, times)
-    t_ref, y_ref = common_mode(reference, 1)
     for stage in (1, 2, 3, 4):
         t, y = common_mode(wave, stage)
+        t_ref, y_ref = common_mode(held, stage)
         report("all", f"cm{stage}", t, y - on_grid(t_ref, y_ref, t), 0.0, COMMON_BAND, times)
+
+
+def loop_output():
+    # stage 4's common-mode loop output after its enable, shown, not judged
+    t, y = averaged(table("enable_en4.txt"), "v(xdut.xstage4.pb)")
+    final = tail_mean(t, y)
+    emit("en4_loop4_v", final)
+    elapsed, settled = recovery_time(t, y, T_ENABLE, COMMON_BAND, final)
+    if not settled:
+        print(f"note: en4: stage 4's loop output still outside +-{1e3 * COMMON_BAND:g} mV at the end of the run")
+    emit("en4_loop4_ns", 1e9 * elapsed)
 
 
 def figures():
     times = []
     en4_step(times)
     all_step(times)
+    loop_output()
     emit("recovery_ns", 1e9 * worst_settle(times))
 
 
