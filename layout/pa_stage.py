@@ -4,12 +4,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from primitives import (LABEL, M1, M2, M3, M4, NWELL, Canvas, Mos, Res, db, mim,
+from primitives import (LABEL, M1, M2, M3, M4, NSDM, NWELL, Canvas, Mos, Res, db, mim,
                         snap, tap_strip, via)
 
 # floorplan, in um
 Y0 = 39.0                 # bottom of the device and MIM region
-XC = 321.5                # centre line
+XC = 338.5                # centre line
 TOP = Y0 + 131.0          # vdd_pa rail
 EDGE = TOP + 6.0          # top edge
 WEST = -3.0               # outer edge of the left half (local)
@@ -130,8 +130,8 @@ def to_out(cv, box, y0=None):
 LANE = {"vbn": 292.5, "pre": 293.7, "bias_on": 294.9, "bias_off": 296.1,
         "en_on": 297.3, "pre_b": 298.5}
 GP_X = 266.6              # gp riser beside the small devices
-FB_GATE_X = 268.0         # fb_gate and fb_out risers on met4
-FB_OUT_X = 269.0
+PB_X = 268.2              # pb riser, and the pb line across the centre
+PB_Y = Y0 + 50.3
 S_VSS_X, S_VDD_X = 283.0, 285.5
 
 
@@ -229,17 +229,6 @@ def half(cv, drv, out, gn, gp, neut_gn_y, neut_gp_y):
     cv.rect(M3, 119.36, Y0 + 32.86, 213.64, Y0 + 95.14)
     cv.rect(M4, 119.7, Y0 + 1.2, 213.3, Y0 + 94.8)
 
-    # feedback filter caps, bottoms on vdd_pa
-    fb_out_cap, _ = mim(cv, 119.5, Y0 + 97.0, 22, 22)
-    fb_gate_cap, _ = mim(cv, 151.5, Y0 + 97.0, 22, 22)
-    cv.rect(M3, 119.36, Y0 + 96.86, 173.64, Y0 + 119.14)
-    cv.rect(M3, 120.0, Y0 + 119.0, 122.0, TOP + 0.5)
-    cv.rect(M4, 128.0, fb_out_cap[3] - 0.5, 130.0, Y0 + 122.5)
-    cv.rect(M4, 128.0, Y0 + 121.5, FB_OUT_X + 0.6, Y0 + 122.5)
-    cv.rect(M4, fb_gate_cap[2] - 0.5, Y0 + 100.0, FB_GATE_X + 0.6, Y0 + 101.0)
-    cv.rect(M4, FB_OUT_X, Y0 + 26.2, FB_OUT_X + 0.6, Y0 + 122.5)
-    cv.rect(M4, FB_GATE_X, Y0 + 24.3, FB_GATE_X + 0.6, Y0 + 101.0)
-
     # NMOS output device on the shared substrate tap
     _, source, drain, gn_rail, tap = output_array(cv, 218.0, Y0 + 2.0, 64, False, tap_to=XC)
     for u in (224.0, 234.0, 244.0):
@@ -283,39 +272,26 @@ def half(cv, drv, out, gn, gp, neut_gn_y, neut_gp_y):
     to_lane(cv, pad, LANE["vbn"])
     lane(cv, LANE["vbn"], "vbn", pad[3])
 
-    pcn = Mos(cv, x, Y0 + 16.5, 4.0, 0.15, 12, lvt=True)
+    pcn = Mos(cv, x, Y0 + 16.5, 4.0, 0.15, 12)
     to_riser(cv, pcn.strap("s", Y0 + 16.8, Y0 + 18.3), GP_X)
     to_out(cv, pcn.strap("d", Y0 + 18.7, Y0 + 20.2))
     gate_to_lane(cv, pcn, "pre")
+    bulk = pcn.bulk_m1
+    cv.rect(M1, bulk[2] - 0.1, bulk[1], S_VSS_X + 1.0, bulk[3])
+    tap_pad(cv, bulk, S_VSS_X, S_VSS_X + 1.0, M3)
 
-    sfn = Mos(cv, x, Y0 + 24.0, 4.0, 0.15, 1, lvt=True)
-    to_riser(cv, sfn.strap("s", Y0 + 24.3, Y0 + 25.8), FB_GATE_X, M4)
-    to_riser(cv, sfn.strap("d", Y0 + 26.2, Y0 + 27.7), FB_OUT_X, M4)
-    gate_to_lane(cv, sfn, "bias_on", x0=x + 0.13, x1=x + 0.68)
+    # PMOS gate feed from pb, and its bypass for the precharge
+    feed = Res(cv, x, Y0 + 24.0, 1.3)
+    to_riser(cv, res_pad(cv, feed.a, M2), GP_X)
+    to_riser(cv, res_pad(cv, feed.b, M2), PB_X)
 
-    # substrate taps of the small NMOS out to the vss_pa riser
-    for dev in (pcn, sfn):
-        bulk = dev.bulk_m1
-        cv.rect(M1, bulk[2] - 0.1, bulk[1], S_VSS_X + 1.0, bulk[3])
-        tap_pad(cv, bulk, S_VSS_X, S_VSS_X + 1.0, M3)
-
-    rfb1 = Res(cv, x, Y0 + 30.5, 4.6)
-    to_riser(cv, res_pad(cv, rfb1.a, M2), FB_OUT_X, M4)
-    to_out(cv, res_pad(cv, rfb1.b, M2))
-
-    rfb2 = Res(cv, x, Y0 + 41.0, 4.6)
-    to_riser(cv, res_pad(cv, rfb2.a, M2), FB_GATE_X, M4)
-    to_riser(cv, res_pad(cv, rfb2.b, M2), GP_X)
-
-    sfp = Mos(cv, x, Y0 + 53.0, 4.0, 0.35, 2, pmos=True, lvt=True)
-    to_riser(cv, sfp.strap("s", Y0 + 53.3, Y0 + 54.8), FB_GATE_X, M4)
-    to_riser(cv, sfp.strap("d", Y0 + 55.2, Y0 + 56.7), FB_OUT_X, M4)
-    gate_to_lane(cv, sfp, "bias_off")
-
-    clp = Mos(cv, x, Y0 + 61.0, 5.0, 0.15, 2, pmos=True)
-    tie(cv, clp.source_strips(), clp.bulk_m1)
-    to_riser(cv, clp.strap("d", Y0 + 63.0, Y0 + 64.5), GP_X)
-    gate_to_lane(cv, clp, "en_on")
+    pcb = Mos(cv, x, Y0 + 61.0, 4.0, 0.15, 1, pmos=True)
+    to_riser(cv, pcb.strap("s", Y0 + 61.3, Y0 + 62.5), GP_X)
+    to_riser(cv, pcb.strap("d", Y0 + 62.9, Y0 + 64.1), PB_X)
+    gate_to_lane(cv, pcb, "pre_b", x0=x + 0.13, x1=x + 0.68)
+    cv.rect(M3, PB_X, Y0 + 27.3, PB_X + 0.6, Y0 + 64.1)
+    cv.rect(M2, PB_X, PB_Y, XC, PB_Y + 0.6)
+    via(cv, M2, M3, (PB_X, PB_Y, PB_X + 0.6, PB_Y + 0.6))
 
     pcp = Mos(cv, x, Y0 + 69.5, 5.0, 0.15, 16, pmos=True)
     to_riser(cv, pcp.strap("s", Y0 + 69.8, Y0 + 71.3), GP_X)
@@ -323,11 +299,11 @@ def half(cv, drv, out, gn, gp, neut_gn_y, neut_gp_y):
     gate_to_lane(cv, pcp, "pre_b")
 
     # vdd_pa for the small PMOS comes down from the first output array
-    for dev in (sfp, clp, pcp):
+    for dev in (pcb, pcp):
         bulk = dev.bulk_m1
         cv.rect(M1, bulk[2] - 0.1, bulk[1], S_VDD_X + 1.0, bulk[3])
         tap_pad(cv, bulk, S_VDD_X, S_VDD_X + 1.0, M3)
-    cv.rect(M3, S_VDD_X, sfp.bulk_m1[1] - 0.35, S_VDD_X + 1.0, rails[0][0][3])
+    cv.rect(M3, S_VDD_X, pcb.bulk_m1[1] - 0.35, S_VDD_X + 1.0, rails[0][0][3])
 
     # out bus and the neutralisation caps of this side's gates
     cv.rect(M4, 300.0, Y0 + 2.0, 306.0, EDGE)
@@ -338,28 +314,239 @@ def half(cv, drv, out, gn, gp, neut_gn_y, neut_gp_y):
         via(cv, M2, M3, (309.4, rail[1], 310.0, rail[3]))
         cv.rect(M3, 309.4, rail[1], 310.0, y + 0.5)
         top, _ = mim(cv, 309.5, y, size, size)
-        cv.rect(M4, top[0], top[1], 343.0, top[3])
+        cv.rect(M4, top[0], top[1], 2 * XC - 300.0, top[3])
     return tap
 
 
-def centre(cv, en_off_x, tap):
+def centre(cv, tap):
     # primary short: sources on out_p, drains on out_n
     short = Mos(cv, XC - 7.845, Y0 + 44.0, 5.0, 0.15, 32)
     s = short.strap("s", Y0 + 44.3, Y0 + 46.2)
     cv.rect(M2, 300.2, s[1], s[0] + 0.1, s[3])
     via(cv, M2, M4, (300.2, s[1], 305.8, s[3]))
     d = short.strap("d", Y0 + 46.8, Y0 + 48.7)
-    cv.rect(M2, d[2] - 0.1, d[1], 342.8, d[3])
-    via(cv, M2, M4, (337.2, d[1], 342.8, d[3]))
+    cv.rect(M2, d[2] - 0.1, d[1], 2 * XC - 300.2, d[3])
+    via(cv, M2, M4, (2 * XC - 305.8, d[1], 2 * XC - 300.2, d[3]))
     gate = gate_pad(cv, short)
     via(cv, M2, M3, (XC - 0.3, gate[1], XC + 0.3, gate[3]))
-    cv.rect(M3, XC - 0.3, 37.0, XC + 0.3, gate[3])
-    via(cv, M2, M3, (XC - 0.3, 37.0, XC + 0.3, 37.6))
-    cv.rect(M2, XC - 0.3, 37.0, en_off_x + 0.6, 37.6)
-    via(cv, M2, M3, (en_off_x, 37.0, en_off_x + 0.6, 37.6))
-    pad = tap_pad(cv, short.bulk_m1, 317.5, 318.5, M3)
-    cv.rect(M3, 317.5, Y0 + 0.9, 318.5, pad[3])
-    tap_pad(cv, tap, 317.5, 318.5, M3)
+    return short
+
+
+# common-mode loop, on the centre line between the halves
+PAIR_W, PAIR_NF, PAIR_L = 40.0, 8, 0.5
+TAIL_W, TAIL_NF = 30.0, 6
+LOAD_W, LOAD_NF = 30.0, 6
+LSW_W, LSW_NF = 20.0, 4
+CLAMP_W, CLAMP_NF = 10.0, 2
+SWITCH_W = 1.0
+SENSE_L, REF_L = 26.5, 30.0
+
+LOOP_N_Y = Y0 + 25.0      # pair, tail and its switches, below the short
+LOOP_R_Y = Y0 + 61.0      # sense and reference bars
+LOOP_P_Y = Y0 + 100.5     # mirror load, loop switch and clamp
+
+# met3 risers, as offsets from the centre line
+VSS_U, EN_ON_U, PB_U, CA_U = -7.9, -8.8, -6.0, 5.4
+BAR_PITCH = 2.2
+
+
+def mos_length(nf, l=0.15):
+    return nf * (Mos.SD + l) + Mos.SD
+
+
+def label(cv, layer, name, x, y):
+    cv.top.shapes(cv.layout.layer(*LABEL[layer])).insert(
+        db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def loop(cv, tap, short, spans):
+    lanes = []
+
+    def lane_up(x, net, top):
+        lane(cv, x, net, top)
+        lanes.append((x, x + 0.5))
+
+    def riser(u, y0, y1, w=0.6):
+        return cv.rect(M3, XC + u, y0, XC + u + w, y1)
+
+    # pair, tail and the tail's gate switches
+    y = LOOP_N_Y
+    pair_b = Mos(cv, XC - 1.0 - mos_length(PAIR_NF, PAIR_L), y, PAIR_W / PAIR_NF, PAIR_L, PAIR_NF, tap=False)
+    pair_a = Mos(cv, XC + 1.0, y, PAIR_W / PAIR_NF, PAIR_L, PAIR_NF, tap=False)
+    tail = Mos(cv, pair_a.right + 1.5 + PITCH, y, TAIL_W / TAIL_NF, 0.15, TAIL_NF, tap=False, dummies=True)
+    off = Mos(cv, tail.right + 1.6, y, SWITCH_W, 0.15, 1, tap=False)
+    on = Mos(cv, off.x + 1.2, y, SWITCH_W, 0.15, 1, tap=False)
+    ccm_x = on.x + 4.05
+    cv.rect(NSDM, off.x - 0.125, y - 0.125, on.x + mos_length(1) + 0.125, y + SWITCH_W + 0.125)
+    row_tap = tap_strip(cv, pair_b.left - 0.5, ccm_x + 2.0, y - 0.74, False)
+    tie(cv, tail.source_strips() + [off.strips[0]], row_tap)
+
+    for dev in (pair_b, pair_a):
+        dev.strap("s", y + 0.3, y + 1.6)
+    tail.strap("d", y + 0.3, y + 1.6)
+    cv.rect(M2, pair_b.left, y + 0.3, tail.right, y + 1.6)
+    pair_b.strap("d", y + 2.2, y + 3.6)
+    pair_a.strap("d", y + 2.2, y + 3.6)
+    via(cv, M2, M3, (XC + PB_U, y + 2.2, XC + PB_U + 0.6, y + 3.6))
+    via(cv, M2, M3, (XC + CA_U, y + 2.2, XC + CA_U + 0.6, y + 3.6))
+    ref_gate = gate_pad(cv, pair_b)
+    cm_gate = gate_pad(cv, pair_a)
+
+    # tail_gate: the tail's gate, xtail_on's source and xtail_off's drain
+    gate_x = tail.right + 0.5
+    gate = gate_pad(cv, tail)
+    cv.rect(M2, gate[2] - 0.1, gate[1], gate_x + 0.6, gate[3])
+    via(cv, M2, M3, (gate_x, gate[1], gate_x + 0.6, gate[3]))
+    cv.rect(M3, gate_x, y + 0.2, gate_x + 0.6, gate[3])
+    cv.rect(M1, off.strips[1][0], y + 0.04, on.strips[0][2], y + SWITCH_W - 0.04)
+    via(cv, M1, M2, (off.x + 0.6, y + 0.2, on.x + 0.2, y + 0.8))
+    cv.rect(M2, gate_x, y + 0.2, on.x + 0.2, y + 0.8)
+    via(cv, M2, M3, (gate_x, y + 0.2, gate_x + 0.6, y + 0.8))
+    for dev, net in ((off, "bias_off"), (on, "bias_on")):
+        c = dev.x + Mos.SD + 0.075
+        pad = gate_pad(cv, dev, M3, c - 0.3, c + 0.3)
+        lane_up(c - 0.25, net, pad[3])
+    d = on.strips[1]
+    via(cv, M1, M2, (d[0], y + 0.2, d[2], y + 0.8))
+    vbn_x = on.x + 1.5
+    cv.rect(M2, d[0], y + 0.2, vbn_x + 0.5, y + 0.8)
+    via(cv, M2, M3, (vbn_x, y + 0.2, vbn_x + 0.5, y + 0.8))
+    lane_up(vbn_x, "vbn", y + 0.8)
+
+    # substrate: output taps, the loop's row and the short, on one riser
+    vss_x = XC + VSS_U
+    for t in (tap, row_tap, short.bulk_m1):
+        tap_pad(cv, t, vss_x, vss_x + 0.6, M3)
+
+    # sense bars round the centre line, reference bars to their left
+    y = LOOP_R_Y
+    bar = {}
+    for k, (name, length) in enumerate((("rref3", REF_L), ("rref2", REF_L), ("rref1", REF_L),
+                                        ("rcm_p", SENSE_L), ("rcm_up", SENSE_L), ("rcm_n", SENSE_L))):
+        bar[name] = Res(cv, XC + BAR_PITCH * (k - 4) - 0.175, y, length)
+    cv.rect(M1, bar["rcm_p"].a[0], y + 0.5, bar["rcm_n"].a[2], y + 1.5)
+    cv.rect(M1, bar["rref2"].a[0], y + 0.5, bar["rref1"].a[2], y + 1.5)
+    top = bar["rref2"].b
+    cv.rect(M1, bar["rref3"].b[0], top[1] + 0.5, top[2], top[1] + 1.5)
+    pad = res_pad(cv, bar["rref3"].a, M2)
+    cv.rect(M2, pad[0], pad[1], vss_x + 0.6, pad[3])
+    via(cv, M2, M3, (vss_x, pad[1], vss_x + 0.6, pad[3]))
+    cv.rect(M3, vss_x, Y0 + 0.9, vss_x + 0.6, pad[3])
+
+    ref = res_pad(cv, bar["rref1"].a, M3)
+    cv.rect(M3, ref[0], ref_gate[1], ref[2], ref[3])
+    via(cv, M2, M3, (ref[0], ref_gate[1], ref[2], ref_gate[3]))
+    cm = res_pad(cv, bar["rcm_n"].a, M3)
+    cv.rect(M3, cm[0], cm_gate[1], cm[2], cm[3])
+    via(cv, M2, M3, (cm[0], cm_gate[1], cm[2], cm_gate[3]))
+    label(cv, M3, "cm", (cm[0] + cm[2]) / 2, Y0 + 40.0)
+
+    # drains' mean: each output through its own bar
+    for name, x0, x1 in (("rcm_p", 300.2, 305.8), ("rcm_n", 2 * XC - 305.8, 2 * XC - 300.2)):
+        pad = res_pad(cv, bar[name].b, M2)
+        cv.rect(M2, min(pad[0], x0), pad[1], max(pad[2], x1), pad[3])
+        via(cv, M2, M4, (x0, pad[1], x1, pad[3]))
+
+    # vdd_loop line over the bars' upper ends
+    vdd_loop = res_pad(cv, bar["rref1"].b, M2)
+    line = (308.5, vdd_loop[1] + 0.2, XC + 0.245, vdd_loop[1] + 1.4)
+    cv.rect(M2, *line)
+    res_pad(cv, bar["rcm_up"].b, M2, y1=line[3])
+
+    # reference caps; xcref_up has its top plate on vdd_loop, as the schematic orders its pins
+    up_top, up_bottom = mim(cv, XC - 31.2, Y0 + 53.0, 20, 20)
+    cv.rect(M4, line[0], up_top[3] - 0.5, line[0] + 1.2, line[3])
+    via(cv, M2, M4, (line[0], line[1], line[0] + 1.2, line[3]))
+    stub = (XC - 13.0, Y0 + 51.3, XC - 12.0, up_bottom[1] + 0.1)
+    cv.rect(M3, *stub)
+    via(cv, M2, M3, (stub[0], stub[1], stub[2], stub[1] + 0.6))
+    cv.rect(M2, stub[0], stub[1], ref[2], stub[1] + 0.6)
+    via(cv, M2, M3, (ref[0], stub[1], ref[2], stub[1] + 0.6))
+
+    dn_top, dn_bottom = mim(cv, XC - 25.5, Y0 + 24.0, 14, 14)
+    cv.rect(M4, dn_top[2] - 0.5, Y0 + 33.0, ref[2], Y0 + 34.0)
+    via(cv, M3, M4, (ref[0], Y0 + 33.0, ref[2], Y0 + 34.0))
+    stub = (XC - 14.0, Y0 + 22.4, XC - 13.0, dn_bottom[1] + 0.1)
+    cv.rect(M3, *stub)
+    via(cv, M2, M3, (stub[0], stub[1], stub[2], stub[1] + 0.6))
+    cv.rect(M2, stub[0], stub[1], vss_x + 0.6, stub[1] + 0.6)
+    via(cv, M2, M3, (vss_x, stub[1], vss_x + 0.6, stub[1] + 0.6))
+
+    # 0.1 pF on cm beside the switches
+    ccm_top, ccm_bottom = mim(cv, ccm_x, Y0 + 33.0, 7, 7)
+    cv.rect(M4, cm[0], Y0 + 36.0, ccm_top[0] + 0.5, Y0 + 37.0)
+    via(cv, M3, M4, (cm[0], Y0 + 36.0, cm[2], Y0 + 37.0))
+    stub = (ccm_x + 0.5, Y0 + 31.0, ccm_x + 1.5, ccm_bottom[1] + 0.1)
+    cv.rect(M3, *stub)
+    via(cv, M2, M3, (stub[0], stub[1], stub[2], stub[1] + 0.6))
+    pad = tap_pad(cv, row_tap, stub[0], stub[2], M2)
+    cv.rect(M2, stub[0], pad[1], stub[2], stub[1] + 0.6)
+
+    # mirror load, loop switch and clamp in one well
+    y = LOOP_P_Y
+    load_b = Mos(cv, XC - 1.0 - PITCH - mos_length(LOAD_NF), y, LOAD_W / LOAD_NF, 0.15, LOAD_NF,
+                 pmos=True, tap=False, dummies=True)
+    load_a = Mos(cv, XC + 1.0 + PITCH, y, LOAD_W / LOAD_NF, 0.15, LOAD_NF,
+                 pmos=True, tap=False, dummies=True)
+    clamp = Mos(cv, load_b.left - 1.0 - PITCH - mos_length(CLAMP_NF), y, CLAMP_W / CLAMP_NF, 0.15, CLAMP_NF,
+                pmos=True, tap=False, dummies=True)
+    lsw = Mos(cv, clamp.left - 1.0 - PITCH - mos_length(LSW_NF), y, LSW_W / LSW_NF, 0.15, LSW_NF,
+              pmos=True, tap=False, dummies=True)
+    well = (lsw.left - 2.8, load_a.right + 2.8)
+    row_tap = tap_strip(cv, well[0] + 0.3, well[1] - 0.3, y - 0.74, True)
+    cv.rect(NWELL, well[0], y - 1.045, well[1], y + 5.69)
+    for dev in (lsw, clamp, load_b, load_a):
+        tie(cv, dev.source_strips(), row_tap)
+    for x in (lsw.left - 2.4, XC - 0.3, load_a.right + 1.8):
+        pad = tap_pad(cv, row_tap, x, x + 0.6, M3)
+        cv.rect(M3, x, pad[1], x + 0.6, TOP + 0.5)
+
+    loop_x = lsw.left - 1.2
+    d = lsw.strap("d", y + 2.8, y + 4.2)
+    cv.rect(M2, loop_x, d[1], d[0], d[3])
+    via(cv, M2, M3, (loop_x, d[1], loop_x + 0.6, d[3]))
+    cv.rect(M3, loop_x, line[1], loop_x + 0.6, d[3])
+    via(cv, M2, M3, (loop_x, line[1], loop_x + 0.6, line[3]))
+
+    clamp.strap("d", y + 2.8, y + 4.2)
+    d = load_b.strap("d", y + 2.8, y + 4.2)
+    cv.rect(M2, clamp.left, d[1], d[0], d[3])
+    via(cv, M2, M3, (XC + PB_U, d[1], XC + PB_U + 0.6, d[3]))
+    riser(PB_U, LOOP_N_Y + 2.2, d[3])
+    via(cv, M2, M3, (XC + PB_U, PB_Y, XC + PB_U + 0.6, PB_Y + 0.6))
+    label(cv, M2, "pb", XC - 12.0, PB_Y + 0.3)
+
+    d = load_a.strap("d", y + 2.8, y + 4.2)
+    cv.rect(M2, d[2] - 0.1, d[1], XC + CA_U + 0.6, d[3])
+    via(cv, M2, M3, (XC + CA_U, d[1], XC + CA_U + 0.6, d[3]))
+    gate = gate_pad(cv, load_b)
+    gate_pad(cv, load_a)
+    cv.rect(M2, gate[0], gate[1], XC + CA_U + 0.6, gate[3])
+    via(cv, M2, M3, (XC + CA_U, gate[1], XC + CA_U + 0.6, gate[3]))
+    riser(CA_U, LOOP_N_Y + 2.2, gate[3])
+    label(cv, M3, "ca", XC + CA_U + 0.3, Y0 + 80.0)
+
+    # en_off up the centre line to the short and on to the loop switch
+    gate = gate_pad(cv, lsw)
+    c = (gate[0] + gate[2]) / 2
+    jog = (c - 0.3, y - 2.3, XC + 0.3, y - 1.7)
+    riser(-0.3, 37.0, jog[3])
+    cv.rect(M2, *jog)
+    via(cv, M2, M3, (XC - 0.3, jog[1], XC + 0.3, jog[3]))
+    via(cv, M2, M3, (c - 0.3, jog[1], c + 0.3, jog[3]))
+    via(cv, M2, M3, (c - 0.3, gate[1], c + 0.3, gate[3]))
+    cv.rect(M3, c - 0.3, jog[1], c + 0.3, gate[3])
+
+    gate = gate_pad(cv, clamp)
+    cv.rect(M2, XC + EN_ON_U, gate[1], gate[2], gate[3])
+    via(cv, M2, M3, (XC + EN_ON_U, gate[1], XC + EN_ON_U + 0.5, gate[3]))
+    lane_up(XC + EN_ON_U, "en_on", gate[3])
+
+    # lanes clear of the logic's risers
+    for x0, x1 in lanes:
+        for net, xs in spans.items():
+            for a, b in xs:
+                assert not (a < x1 + 0.3 and x0 - 0.3 < b), (net, x0, sorted(s for v in spans.values() for s in v if 320 < s[0] < 362))
 
 
 # enable logic: name, width, fingers, drain, gate, source
@@ -448,6 +635,9 @@ def logic(cv):
     via(cv, M2, M3, (en_off_x, t0, en_off_x + 0.6, t1))
     cv.rect(M3, en_off_x, t0, en_off_x + 0.6, 37.6)
     spans["en_off"].append((en_off_x, en_off_x + 0.6))
+    cv.rect(M2, XC - 0.3, 37.0, en_off_x + 0.6, 37.6)
+    via(cv, M2, M3, (en_off_x, 37.0, en_off_x + 0.6, 37.6))
+    via(cv, M2, M3, (XC - 0.3, 37.0, XC + 0.3, 37.6))
 
     # delay cap, top on en_slow, bottom taken to the vss rail through met4
     top, _ = mim(cv, 352.5, 15.0, 10.5, 10.5)
@@ -466,7 +656,7 @@ def logic(cv):
         cv.rect(M2, x0, t0, x1, t1)
     t0, t1 = track("en")
     cv.pin(M2, "en", (min(a for a, _ in spans["en"]), t0, max(b for _, b in spans["en"]), t1))
-    return en_off_x
+    return spans
 
 
 def rails(cv):
@@ -505,8 +695,9 @@ def main(path):
     cv = Canvas("pa_stage")
     tap = half(Side(cv, False), "drv_p", "out_p", "gn_p", "gp_p", Y0 + 9.0, Y0 + 102.5)
     half(Side(cv, True), "drv_n", "out_n", "gn_n", "gp_n", Y0 + 16.5, Y0 + 114.5)
-    en_off_x = logic(cv)
-    centre(cv, en_off_x, tap)
+    spans = logic(cv)
+    short = centre(cv, tap)
+    loop(cv, tap, short, spans)
     rails(cv)
     cv.write(path)
 
