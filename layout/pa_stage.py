@@ -1,4 +1,5 @@
-"""Layout of pa_stage: two mirrored halves, the primary short and the enable logic."""
+"""Layout of pa_stage: two mirrored halves, the primary short, the common-mode
+loop between them and the enable logic."""
 
 import os
 import sys
@@ -546,7 +547,7 @@ def loop(cv, tap, short, spans):
     for x0, x1 in lanes:
         for net, xs in spans.items():
             for a, b in xs:
-                assert not (a < x1 + 0.3 and x0 - 0.3 < b), (net, x0, sorted(s for v in spans.values() for s in v if 320 < s[0] < 362))
+                assert not (a < x1 + 0.3 and x0 - 0.3 < b), (net, x0)
 
 
 # enable logic: name, width, fingers, drain, gate, source
