@@ -153,22 +153,22 @@ xcref_dn ref vss_pa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * tail from vbn, six output fingers, 135 to 180 uA: crossover 19 to 40 MHz
 * over the corners, highest at ss, -40 C
-xtail tail tail_gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18
-+ ad=13.05 as=14.5 pd=5.22 ps=17.08
+xtail tail tail_gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=5.8 pd=1.74 ps=13.6
 xtail_on vbn bias_on tail_gate vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail_off tail_gate bias_off vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair at l = 0.5, because its offset is the drains' offset from mid-rail
-xcm_a ca cm tail vss_pa sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16
-+ ad=11.6 as=13.05 pd=4.64 ps=14.12
-xcm_b pb ref tail vss_pa sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16
-+ ad=11.6 as=13.05 pd=4.64 ps=14.12
+xcm_a ca cm tail vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=11.8
+xcm_b pb ref tail vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=11.8
 * mirror load of 5 um fingers at l = 0.15, since l = 0.5 needs 1.3 V of Vsg at ss, -40 C
-xld_a ca ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
-+ ad=8.7 as=10.15 pd=3.48 ps=15.34
-xld_b pb ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12
-+ ad=8.7 as=10.15 pd=3.48 ps=15.34
+xld_a ca ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=5.8 pd=1.74 ps=13.6
+xld_b pb ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
++ ad=4.35 as=5.8 pd=1.74 ps=13.6
 
 * off clamp on the loop's side of the gate feeds, so no DC flows in them
 xclp pb en_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
