@@ -5,7 +5,7 @@ import numpy as np
 from bench.figures import emit, main, table
 
 # typical stage current: the tt result of this bench with the extracted core
-TYPICAL_MA = 5.03
+TYPICAL_MA = 4.94
 TAIL = 5e-9
 
 

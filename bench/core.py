@@ -4,7 +4,7 @@ from bench.figures import emit, main, table
 from measure.settling import settle_time
 
 # stage 1 alone, from the tt run of this bench with the extracted core
-TYPICAL_MA = 5.34
+TYPICAL_MA = 4.94
 BAND = 0.15
 
 

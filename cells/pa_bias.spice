@@ -59,10 +59,10 @@ xsum_p sum pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1
 xnm sum sum vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2
 + ad=1.45 as=2.9 pd=0.6 ps=11.3
 
-* PMOS master for the sources, 0.86 of the NMOS master: the replica then sets
+* PMOS master for the sources, 0.92 of the NMOS master: the replica then sets
 * about 5 mA a stage with the drains at mid-rail
-xnm_p pm sum vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=1 nf=2
-+ ad=1.25 as=2.49 pd=0.58 ps=9.9
+xnm_p pm sum vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=1 nf=2
++ ad=1.33 as=2.67 pd=0.58 ps=10.5
 xpm pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
 + ad=5.8 as=7.5 pd=2.3 ps=13.3
 
@@ -80,6 +80,9 @@ xrep_n dn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 * replica's drain, so the replica carries 1.3% more than xsrc_n gives it.
 xrlift_a dn dn_lift vss sky130_fd_pr__res_high_po_0p35 l=60
 xrlift_b dn_lift vdd vss sky130_fd_pr__res_high_po_0p35 l=120
+* 0.5 pF across the lower bar, about twice the tap's own capacitance, so the
+* lift passes the loop's signal flat instead of adding a pole near crossover
+xcff dn_lift dn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrref_a vdd ref vss sky130_fd_pr__res_high_po_0p35 l=60
 xrref_b ref vss vss sky130_fd_pr__res_high_po_0p35 l=120
 * the reference's ripple filter, 1.8 pF

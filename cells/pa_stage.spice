@@ -134,7 +134,7 @@ xhalf_n drv_n out_n gn_n gp_n pb bias_on bias_off pre pre_b vbn vdd_pa vss_pa pa
 * PMOS gate nodes behind their feeds, so it needs no compensation cap. All
 * of it is switched with the stage: the PMOS switch takes both dividers' current.
 xlsw vdd_loop en_off vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=4.6 pd=1.16 ps=12.6
++ ad=2.9 as=4.35 pd=1.16 ps=1.74
 
 * sense, three equal 30 kohm bars
 xrcm_p out_p cm vss_pa sky130_fd_pr__res_high_po_0p35 l=26.5
@@ -154,7 +154,7 @@ xcref_dn ref vss_pa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * tail from vbn, six output fingers, 135 to 180 uA: crossover 19 to 40 MHz
 * over the corners, highest at ss, -40 C
 xtail tail tail_gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-+ ad=4.35 as=5.8 pd=1.74 ps=13.6
++ ad=4.35 as=5.8 pd=1.74 ps=2.32
 xtail_on vbn bias_on tail_gate vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail_off tail_gate bias_off vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -166,13 +166,13 @@ xcm_b pb ref tail vss_pa sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8
 + ad=5.8 as=7.25 pd=2.32 ps=11.8
 * mirror load of 5 um fingers at l = 0.15, since l = 0.5 needs 1.3 V of Vsg at ss, -40 C
 xld_a ca ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
-+ ad=4.35 as=5.8 pd=1.74 ps=13.6
++ ad=4.35 as=5.8 pd=1.74 ps=2.32
 xld_b pb ca vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6
-+ ad=4.35 as=5.8 pd=1.74 ps=13.6
++ ad=4.35 as=5.8 pd=1.74 ps=2.32
 
 * off clamp on the loop's side of the gate feeds, so no DC flows in them
 xclp pb en_on vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=3.3 pd=0.58 ps=13.3
++ ad=1.45 as=2.9 pd=0.58 ps=1.16
 
 * primary short for an off stage
 * 160 um across the primary gives about 3 ohm, as two 320 um NMOS at full

@@ -22,7 +22,7 @@ REPLICAS = {"rep_n", "rep_d"}
 # device rows, left to right: name, finger width, l, nf, drain, gate, source
 # (source None: on the bulk rail, tied down to the row's tap)
 N1 = [
-    ("nm_p", 4.3, 1, 2, "pm", "sum", None),
+    ("nm_p", 4.6, 1, 2, "pm", "sum", None),
     ("nm", 5, 1, 2, "sum", "sum", None),
     ("line_n", 5, 0.15, 16, "vbn", "vbn", None),
     ("rep_d", 5, 0.15, 20, "vbd", "vbd", None),
@@ -76,7 +76,7 @@ BANK_LOW = [
 ]
 BANK_HIGH = [
     [("cfn%d" % i, "fn", "vdd", 30, 30) for i in range(1, 5)]
-    + [None, ("ccy", "cy", "cx", 20, 20)],
+    + [("cff", "dn_lift", "dn", 16, 16), ("ccy", "cy", "cx", 20, 20)],
 ]
 
 PINS = {"vbn": "N1", "vbd": "N1"}
@@ -346,6 +346,18 @@ fn_top = high[0][3][2]
 m4_to_trunk("fn", fn_top[2] - 1.0, fn_top[1] + 25.0)
 cy_top, cx_bottom = high[0][5][2], high[0][5][3]
 m4_to_trunk("cy", cy_top[2] - 1.0, cy_top[1] + 9.0)
+
+# the lift's feed-forward cap: the bottom plate leaves on a met3 tab into
+# the gap before the Miller cap, and both plates run to their trunks on met4
+# above the Miller cap, the bottom's route under the top's
+ff_top, ff_bottom = high[0][4][2], high[0][4][3]
+riser_x = ff_bottom[2] + 2.5
+cv.rect(M3, ff_bottom[2] - 0.5, ff_bottom[1] + 2.0, riser_x + 1.0, ff_bottom[1] + 3.0)
+via(cv, M3, M4, (riser_x, ff_bottom[1] + 2.3, riser_x + PAD, ff_bottom[1] + 2.7))
+cv.rect(M4, riser_x, ff_bottom[1] + 2.0, riser_x + 1.0, ff_top[1] + 21.8)
+m4_to_trunk("dn", riser_x, ff_top[1] + 20.8)
+cv.rect(M4, ff_top[2] - 1.0, ff_top[3] - 1.0, ff_top[2], ff_top[1] + 23.8)
+m4_to_trunk("dn_lift", ff_top[2] - 1.0, ff_top[1] + 22.8)
 
 # the Miller cap's bottom plate leaves on a met3 tab and crosses the vdd rail on met4
 tab_x = cx_bottom[2] + 2.5
