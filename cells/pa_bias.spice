@@ -130,10 +130,10 @@ xcbn10 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbn11 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=12
 
 * driver bias: diode of 20 of the driver's 5 um fingers, about 100 ohm, since
-* the driver's termination mid-point sits on vbd; fed at the old density
-* (4 fingers at 135 uA), so the driver's idle current is unchanged
-xsrc_d vbd pb vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=1 nf=26
-+ ad=42.9 as=46.2 pd=269 ps=289
+* the driver's termination mid-point sits on vbd; 28 feed fingers hold the
+* driver's idle current near 13.7 mA at tt, where 26 gave 12.5 mA
+xsrc_d vbd pb vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=28
++ ad=46.2 as=49.5 pd=289 ps=310
 xrep_d vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
 + ad=16.5 as=18.2 pd=107 ps=117
 .ends

@@ -44,7 +44,7 @@ N2 = [
 P1 = [
     ("mc3", 5, 1, 2, "cd", "cd", None),
     ("mc5", 5, 1, 2, "cx", "cd", None),
-    ("src_d", 10, 1, 26, "vbd", "pb", None),
+    ("src_d", 10, 1, 28, "vbd", "pb", None),
 ]
 P2 = [
     ("pm", 10, 1, 4, "pm", "pm", None),
