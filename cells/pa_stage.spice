@@ -91,7 +91,7 @@ xebufp en_on en_off vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 * precharge pulse, pre = en_on and not en_late, about 3.5 ns at tt
 * The delay is a kit resistor into a MIM cap, so it follows the res and cap corners.
 xrdel en_on en_slow vss_pa sky130_fd_pr__res_high_po_0p35 l=20
-xcdel en_slow vss_pa sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcdel en_slow vss_pa sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xdinvn en_late_b en_slow vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdinvp en_late_b en_slow vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1

@@ -641,9 +641,10 @@ def logic(cv):
     via(cv, M2, M3, (XC - 0.3, 37.0, XC + 0.3, 37.6))
 
     # delay cap, top on en_slow, bottom taken to the vss rail through met4
-    top, _ = mim(cv, 352.5, 15.0, 10.5, 10.5)
+    top, _ = mim(cv, 352.5, 15.0, 8.5, 8.5)
     t0, t1 = track("en_slow")
     cv.rect(M4, 350.0, t0, top[0] + 0.5, t1)
+    cv.rect(M4, top[0], top[3] - 0.5, top[0] + 0.5, t1)
     via(cv, M2, M4, (350.0, t0, 350.6, t1))
     spans["en_slow"].append((350.0, 350.6))
     cv.rect(M3, 355.0, 12.9, 357.0, 15.0)
