@@ -39,6 +39,12 @@ def figures():
     emit("idd_total_ma", sum(stages) + driver + bias)
     emit("vbn_k4_v", idle_v(full, "v(xdut.vbn)") - idle_v(full, "v(vss)"))
 
+    # stage 1's drains against half its rail, which its loop holds
+    ground = idle_v(full, "v(vss_pa1)")
+    drains = 0.5 * (idle_v(full, "v(xdut.out1_p)") + idle_v(full, "v(xdut.out1_n)")) - ground
+    rail = idle_v(full, "v(vdd_pa1)") - ground
+    emit("drain_cm_idle_mv", 1e3 * (drains - rail / 2))
+
     # stages left on must keep their all-on current when others switch off
     worst = 0.0
     for k in (3, 2, 1):
