@@ -140,3 +140,57 @@ at both fast crossings: with high passives the stage current falls by 22%
 and S21 with it, and at 1.62 V the fast devices lose their supply's boost.
 Both stay listed as ``crossing_bias`` and ``crossing_gain``, and the step
 error is part of the open ``function`` row.
+
+Rerun with the stage loop and the redrawn bias
+----------------------------------------------
+
+The bias, sparam and function benches were run once more at commit 1a24782,
+with the stage's common-mode loop and the redrawn bias generator, both
+extracted, with the same command. The stage current is taken against the
+new typical value, 4.94 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - limit
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ff_hot_low_supply
+   * - bias, stage current against tt
+     - within 15%
+     - +24.4%
+     - -16.2%
+     - +7.1%
+   * - bias, quiescent total (mA)
+     - at most 40 at tt
+     - 38.3
+     - 34.2
+     - 39.7
+   * - bias, drains' common mode at idle (mV)
+     - within 50
+     - -6.5
+     - +11.1
+     - +1.1
+   * - sparam, S21 at 2.4 GHz (dB)
+     - at least 12
+     - 15.19
+     - 10.43
+     - 11.15
+   * - sparam, K minimum
+     - at least 1
+     - 28.2
+     - 12.7
+     - 30.7
+   * - function, step error (dB)
+     - at most 1
+     - 1.09
+     - 1.23
+     - 1.52
+
+The bias spread at the crossings narrowed by 4.5 and 5.4 points but still
+fails at both, because the reference's CTAT leg is unchanged; the loop holds
+the drains within 11 mV of mid-rail at all three. S21 is still short at both
+fast crossings. Both stay listed as ``crossing_bias`` and ``crossing_gain``,
+and the step error is part of the open ``function`` row. The rail benches
+were not rerun.

@@ -229,34 +229,96 @@ node that a step of drive moves is booked with its time constant. The
 from -20 to +4 dBm with four stages on and follows the cycle mean of each
 node. A node's time is taken from the step until its mean stays within 1/e
 of its largest deviation from the final value, so a node with a fast and a
-slow part reads by the larger part. The loop's closed time constant comes
-from ``bias_loop`` (one dominant pole fitted to its return ratio), and
+slow part reads by the larger part. The loops' closed time constants come
+from ``bias_loop`` (one dominant pole fitted to each return ratio), and
 ``vbn`` after an enable from the enable bench. All runs are of commit
-f1d0c24, stage and bias extracted, in ns.
+1a24782, stage and bias extracted, in ns.
 
 ================================== ===== ======= ====== ======= ======
 node                               tt    ss_cold ss_hot ff_cold ff_hot
 ================================== ===== ======= ====== ======= ======
-driver NMOS gate level             48.5  47.9    92.3   23.9    43.0
-driver drains' common mode         4.7   0.6     4.1    0.5     4.5
-driver loop, closed (bias_loop)    3.1   3.8     3.6    2.7     2.6
-stage NMOS gate level (``xrbn``)   6.5   9.8     7.8    5.4     4.6
-stage PMOS gate level (self-bias)  6.2   14.9    8.2    4.5     79.4
-``vbn`` after en4, recovery        13.0  23.7    19.2   10.5    7.3
+driver NMOS gate level             79.6  92.8    96.1   62.1    62.0
+driver drains' common mode         61.3  101.0   99.9   54.9    46.8
+driver loop, closed (bias_loop)    3.6   4.5     4.4    2.8     2.8
+stage NMOS gate level (``xrbn``)   3.8   6.1     5.8    2.8     3.0
+stage PMOS gate level (loop)       13.8  6.0     5.6    14.5    14.2
+stage loop, closed (bias_loop)     5.9   5.1     5.8    6.5     7.9
+``vbn`` loop, closed (bias_loop)   14.2  12.0    17.6   10.5    18.2
+``vbn`` after en4, recovery        16.8  12.4    3.3    15.9    18.6
 ================================== ===== ======= ====== ======= ======
 
-The driver's gate level is the slowest node at every corner. It is fed from
-``vbd`` through ``xrmid`` into ``xcmid`` and the legs. The staircase's
-17 ns dwell is therefore well under five time constants of it, and the
-dwell test shows what that costs: doubling the dwell to 34 ns moves P1dB by
-+0.06 dB at tt (16.65 to 16.71 dBm), -0.62 dB at ss_cold (14.72 to
-14.10 dBm) and +2.43 dB at ff_cold (10.28 to 12.71 dBm), against 0.3 dB
-allowed (compression with ``--at dwell=34n``, commit f1d0c24).
-The driver drains' mean falls by 0.22 to 0.37 V under the step (0.79 to
-0.31 V at ss_cold), because the loop's gain of about 4.5 cannot follow the
-class-AB rise of the NMOS current. The driver cell with its mid-point on
-``vbd`` and a faster loop settled its gate level in 9 to 21 ns, but cost
-power and gain, and was not kept (failures log).
+The driver's gate level is still the slowest node, 62 to 96 ns, and the
+driver drains' mean now follows it: it falls by 0.14 to 0.30 V under the
+step and takes its slow part from the gate level, because the driver loop's
+gain of about 4.5 cannot hold it. At f1d0c24 the drains' mean read 0.5 to
+4.7 ns, its fast part being the larger then. The stage's gates settle
+within 15 ns. With the stage loop the staircase's 17 ns dwell no longer
+reads a sag: doubling it to 34 ns moves P1dB by +0.05 dB at tt (17.07 to
+17.12 dBm), -0.05 dB at ss_cold (16.25 to 16.20 dBm) and +0.22 dB at
+ff_cold (16.76 to 16.98 dBm), inside the 0.3 dB allowed (compression with ``--at dwell=34n``, commit 1a24782). At f1d0c24
+the same test moved it by +0.06, -0.62 and +2.43 dB at tt, ss_cold and
+ff_cold.
+
+Stage common-mode loop
+----------------------
+
+Each stage now holds its drains at mid-rail with a loop of its own, in place
+of the PMOS self-bias from its drain. The drains' mean is taken through two
+30 kohm bars (``xrcm_p``, ``xrcm_n``) to ``cm``, which a third equal bar from
+the loop's supply lifts a third of the way up, so ``cm`` is
+(2 Vd + vdd_pa) / 3. A 0.1 pF MIM keeps the drains' 2f0 common mode off the
+pair. The reference is two thirds of the supply from three 30 kohm bars, with
+its two caps split as the bars are, so it starts at its level. The pair is
+two 40/0.5 um NMOS on a 30 um tail whose gate is switched between ``vbn`` and
+ground, so the tail tracks the stage bias (135 to 180 uA) and is off with
+the stage. A PMOS mirror load (two 30 um devices) turns the pair's output
+into ``pb``, which feeds both PMOS gates through 2 kohm (``xrfeed``). The
+loop has one high-impedance node, ``pb`` with the gate nodes behind their
+feeds, and needs no compensation cap. A diode load as in the driver did
+not hold the drains, because its diode and the output PMOS run at very
+different Vds.
+
+Off, the PMOS switch ``xlsw`` takes the supply from both dividers and the
+clamp ``xclp`` holds ``pb`` at ``vdd_pa`` on the loop's side of the feeds,
+so no DC flows in them. At enable, the first phase ties each PMOS gate to
+its drain and ``xpcb`` presets ``pb`` to that level; then the tail turns on
+and the loop closes. The precharge NMOS (``xpcp_n``) is now a standard
+device, so the cell holds no low-Vt device.
+
+The figures below are from the sign-off run of 1a24782 (bias_loop,
+function, bias) and the ``tails`` design bench at ss_cold on the schematic.
+
+======================================= ===== ======= ====== ======= ======
+figure                                  tt    ss_cold ss_hot ff_cold ff_hot
+======================================= ===== ======= ====== ======= ======
+phase margin (degrees)                  86.6  79.0    79.3   96.6    97.8
+crossover (MHz)                         26.2  31.0    27.1   23.3    19.2
+closed-loop time constant (ns)          5.9   5.1     5.8    6.5     7.9
+drains at full drive, four on (mV)      -27.9 -45.6   -39.9  -30.8   -21.2
+drains at full drive, one on (mV)       -5.6  -9.3    -15.3  -7.5    -7.6
+======================================= ===== ======= ====== ======= ======
+
+The drains are read against half the stage rail, as a cycle mean over the
+last 10 cycles of each 60 ns function pattern at +8 dBm in. At idle they sit
+1.4 mV under mid-rail at tt (bias). At ss_cold the tail has 273 mV of Vds,
+210 mV beyond its Vdsat, and the ``vbn`` loop's tail 268 mV beyond
+(``signoff sim design/aegen.toml tails --corner ss_cold --schematic``).
+
+The loop's speed is the trade of finding 17. A 10 ns settle to 1 mV would
+need a closed time constant near 1.5 ns, so 2 kohm feeds were kept, which
+cost about 0.02 dB of S21 at tt against open feeds (schematic variant, failures
+log). ``settle_rails`` therefore reads the record's 25 ns at every corner:
+after an enable step the drains rise by about 0.8 V, which takes 6 to 8 time
+constants to come within 1 mV. The loop is not slew-limited: a tail three
+times wider (pair and mirror doubled) crossed over at 56 MHz at ss_cold but
+left the enable and RF-removal figures where they were (enable, ringdown,
+ss_cold, schematic variant), so it was not kept.
+
+The gate network is unchanged: the 20 pF, the 120 um series switch and the
+dummy stay, because the probe without the switch doubled the step error at
+ff_hot by putting the RF on the off stages' gates. An off stage's gates
+swing 105 to 222 mV peak to peak at full drive (function, k = 3 run), and
+it draws 0.077 mA at ff_hot (``off_stage_rail``).
 
 Drawn core
 ==========
@@ -272,26 +334,34 @@ named as above, unless it says "schematic", which means commit f481bdb.
 Floorplan
 ---------
 
-``pa_stage`` is 649 x 176 um. The two halves are mirror images about the
+``pa_stage`` is 683 x 176 um. The two halves are mirror images about the
 vertical centre line, so the primary sees a balanced pair. From each outer
 edge inwards: the input coupling MIMs (11 of 30 x 30 um plus the dummy pair),
 a column with the series switch, the dummy and precharge switches and their
-resistors, the gate coupling MIMs with the feedback filter caps, the output
-devices (the NMOS at the bottom, the two PMOS arrays at the top), a column of
-small devices (precharge pair, feedback switch pair, clamp, feedback
-resistors), and the met4 out bus. The primary short and the four
-neutralisation caps sit on the centre line, and the enable logic below it.
-``vss_pa`` runs along the bottom edge on met3 and met4, and ``vdd_pa`` along
-the top edge on met3 and met4.
+resistors, the gate coupling MIMs, the output devices (the NMOS at the
+bottom, the two PMOS arrays at the top), a column of small devices
+(precharge pair, ``pb`` preset, feed ``xrfeed``), and the met4 out bus. The
+common-mode loop sits on the centre line between the halves: below the
+primary short the pair (``xcm_b`` and ``xcm_a`` side by side, in one
+orientation, symmetric about the line), the tail with a dummy at each end
+and its two gate switches, and the 14 x 14 and 7 x 7 um MIMs on
+``vss_pa``; above the short the six 30 kohm bars in a row at 2.2 um pitch
+(the sense bars from ``out_p`` and ``out_n`` mirror-symmetric) and the
+20 x 20 um reference MIM; at the top, in one n-well, the loop switch, the
+clamp and the mirror pair with dummies. The neutralisation caps sit on the
+centre line too, and the enable logic below it. ``vss_pa`` runs along the
+bottom edge on met3 and met4, and ``vdd_pa`` along the top edge. The nets
+``cm``, ``ca`` and ``pb`` are labelled, so the extraction keeps their names
+for the loop bench.
 
 ``pa_bias`` is 294 x 171 um. Its decoupling and compensation MIMs fill the
 left part, a met3 rail column and one met3 trunk per shared net follow, and
 the devices sit in rows on the right, resistors at the bottom, then two NMOS
-rows and four PMOS rows. The three replicas (``xrep_n``, ``xrep_d`` and
-``xrep_p``) sit at the right end of their rows, on the edge that faces the
-stages, with the ``vbn``, ``vbd`` and ``vbp`` pins beside them. The loop
-amplifiers' input pairs and the mirror pairs are placed side by side in the
-same orientation.
+rows and four PMOS rows. The two replicas (``xrep_n`` and ``xrep_d``) sit at
+the right end of their rows, on the edge that faces the stages, with the
+``vbn`` and ``vbd`` pins beside them. The loop amplifier's input pair and
+its mirror pair are placed side by side in the same orientation. The lift's
+0.5 pF feed-forward MIM takes the empty slot of the compensation bank.
 
 Output devices, gate resistance and straps
 ------------------------------------------
@@ -410,6 +480,41 @@ doubled the feeder gate compensation instead of moving wires (``xcfp2``, a
 second 30 x 30 um MIM), which brings the loop's crossover down from 21 to 11 MHz at tt and
 gives it 56.0 (ss_hot) to 75.5 degrees (ff_cold) over the corners. The vbn loop is now the
 worse of the two, 48.9 degrees at ff_hot.
+
+What moved with the stage loop
+------------------------------
+
+The stage loop and the redrawn bias generator landed together, both drawn
+and extracted. The worst figures over the five corners, from the sign-off
+runs of f1d0c24 and 1a24782:
+
+==================================== =============== ===============
+row (limit)                          f1d0c24         1a24782
+==================================== =============== ===============
+p1db, dBm (at least 14)              10.28 ff_cold   15.71 ss_hot
+de_p1db, % (at least 25)             14.0 ff_cold    38.3 ff_hot
+de_backoff, % (at least 18)          8.5 ff_cold     26.4 ff_hot
+function, dB (at most 1)             1.48 ss_hot     1.32 ff_hot
+gain, dB (at least 12)               10.60 ss_hot    10.07 ss_hot
+settle_enable, ns (at most 10)       11.08 ss_cold   9.07 ss_hot
+settle_rf_off, ns (at most 10)       14.16 ss_hot    20.38 tt
+enable_recovery, ns (at most 40)     47.8 all        47.8 four corners
+bias_loop, degrees (at least 45)     48.96 ff_hot    58.9 ss_hot
+iq_total at tt, mA (at most 40)      36.13           34.91
+==================================== =============== ===============
+
+P1dB and both efficiencies rise because the drains now sit at mid-rail at
+every corner instead of 0.63 V at ss_cold and 1.34 V at ff_hot, so both
+devices swing symmetrically before either clips, and because the PMOS bias
+no longer drifts under drive (86 ns with the self-bias), so the staircase
+reads a settled curve at ff_cold. The gain at ss_hot lost 0.53 dB, most of
+it the driver's idle current, which fell with the new ``vbd`` diode and was
+then restored to 13.4 mA at tt (failures log). The RF-removal ring-down got
+worse at tt and ff_cold: the stages' loop now answers the driver's
+common-mode jump at RF removal with a swing of its own (failures log). The
+extracted stage has 46 transistors after the fingers are merged (295 NMOS
+and 465 PMOS fingers from Magic), 20 resistors and 52 MIMs, and 6.6 pF of
+wiring capacitance.
 
 Real-number model
 =================

@@ -448,9 +448,10 @@ The drive chain's landing was reviewed twice: the stage round's own review
 (R7 to R11, with fourth-round findings 16 to 18 that belong to the stage)
 and a fifth round on the revised plan (R12 to R18, findings 19 to 23). The
 rows are keyed by round (4 for the fourth, 5 for the fifth) so that they
-stay apart from the project's own R1 to R6. Runs are of commit f1d0c24 with
-the stage and bias extracted (sign-off run on 2026-12-23) unless a row names
-a variant, which was run on the schematic in a copy and is described in the
+stay apart from the project's own R1 to R6. Runs are of commit 1a24782 with
+the stage and bias extracted (sign-off run on 2026-12-23, after the stage
+loop and the bias redraw landed) unless a row names another commit or a
+variant, which was run on the schematic in a copy and is described in the
 failures log.
 
 .. list-table::
@@ -464,27 +465,30 @@ failures log.
      - Run exists
    * - 4.R7. The drains idle off mid-rail at 1.62 V (0.63 V at ss_cold).
      - serious
-     - A common-mode loop per stage, built on the schematic: drains within
-       11 mV of mid-rail at idle at every corner. Not landed, because the
-       stage's layout was not redrawn in the round. Open.
-     - operating points per corner (variant); function prints stage 1's
-       drains' span per pattern
-     - variant only
+     - A common-mode loop per stage, drawn and extracted: the drains idle
+       within 9 mV of mid-rail at every corner (-20 to +9 mV over 20
+       mismatch samples at tt) and sit 21 to 46 mV under it at full drive
+       with four on, 6 to 15 mV with one on.
+     - bias prints ``drain_cm_idle_mv``; function prints ``drain_cm_k*_mv``
+       per pattern, every corner
+     - yes
    * - 4.R8. The stage bias is slow, so the output depends on its history.
      - serious
-     - The same loop: 81 to 101 degrees at 19 to 40 MHz (bias_loop,
-       variant), but it slewed for over 30 ns under full drive. Open with
-       ``settle_rails`` and ``enable_recovery``.
-     - driver_step prints the stage gate levels' time constants;
-       ringdown rails_ns 25 ns (the record) at every corner; enable recovery_ns 47.8 ns at every corner
+     - The same loop: 79 to 98 degrees at 19 to 31 MHz, closed with 5.1 to
+       7.9 ns. P1dB now reads 15.7 to 17.1 dBm and ``settle_enable`` is met
+       at every corner. ``settle_rails`` stays open, because 1 mV after a
+       0.8 V rise needs a 1.5 ns loop; ``enable_recovery`` stays open.
+     - bias_loop prints the stage loop's margin, crossover and time constant;
+       ringdown rails_ns 25 ns (the record) at every corner; enable
+       recovery_ns 47.8 ns at four corners
      - yes
    * - 4.R9. Low-Vt devices in ``pa_stage``.
      - moderate
-     - The loop variant has none (the precharge NMOS is a standard device
-       and worked at ss_cold). The landed cell still has three; listed as
-       ``stage_devices``.
-     - enable, ss_cold (variant)
-     - variant only
+     - None left: the self-bias network went with the loop, and the
+       precharge NMOS is a standard device. LVS of the drawn stage matches
+       the schematic.
+     - core configuration, LVS; enable and ringdown, ss_cold
+     - yes
    * - 4.R10 and 4.16. The off state differs from the specification's.
      - serious
      - The landed form stays: the output NMOS at ``vbn`` and a 160 um NMOS
@@ -500,38 +504,49 @@ failures log.
    * - 4.R11. The gate network costs gain.
      - serious
      - Kept: the series switch, its 20 pF and the dummy stay, because the
-       probe without the switch doubled the step error at ff_hot. MIM
-       bottom plates move with the stage's redraw. Gain at ss_hot open.
-     - sparam, ss_hot: S21 10.60 dB
+       probe without the switch doubled the step error at ff_hot. The new
+       MIMs of the loop have their bottom plates on ``vss_pa``; the coupling
+       MIMs were not moved. Gain at ss_hot open.
+     - sparam, ss_hot: S21 10.07 dB
      - yes
    * - 4.17. A 10 ns loop needs RF-blocking resistors of tens of ohms.
      - serious
-     - No 10 ns target. The loop variant used 2 kohm feeds, 0.02 dB of S21
-       at tt, and its speed was set by its tail's slew.
-     - sparam, tt, feed open against 2 kohm (variant)
-     - variant only
+     - No 10 ns target. The loop has 2 kohm feeds (0.02 dB of S21 at tt
+       against open feeds). A tail three times wider did not shorten the
+       enable or RF-removal figures, so the loop is not slew-limited.
+     - sparam, tt, feed open against 2 kohm (variant); enable and
+       ringdown, ss_cold, wider tail (variant)
+     - yes
    * - 4.18. An enabling stage drags the shared driver drains.
      - serious
-     - The two-phase enable stays. The enable bench now also times the
-       driver drains' common mode (20 mV band) and each active stage's
-       current (4% band) inside ``enable_recovery``.
-     - enable, every corner: the driver drains' common mode moves 27 to 53 mV after en4 and 135 to 254 mV when all four enable; the active stages' currents move 7 to 17% after en4 and stay outside 4% to the end of the record
+     - The two-phase enable stays, now presetting the loop's output too.
+       The enable bench times the driver drains' common mode (20 mV band)
+       and each active stage's current (4% band, against its own new level
+       with four on) inside ``enable_recovery``, and prints stage 4's loop
+       output.
+     - enable, every corner: the driver drains' common mode is back within
+       20 mV 0 to 8.4 ns after en4 and 6.1 to 14.1 ns after all four; the
+       active stages' currents within 4% 4.9 to 17.5 ns after en4; stage
+       4's loop output within 20 mV of its level 5.7 to 16.9 ns after en4
      - yes
    * - 5.R12. P1dB at ff_cold was read off a settling sag.
      - serious
      - The staircase dwells 17 ns a step with 1 dB steps from -6 dBm, and
-       the bench prints each step's drift. With the dwell doubled P1dB
-       moves +0.06 dB at tt, -0.62 dB at ss_cold and +2.43 dB at ff_cold, so
-       the ff_cold figure is still read on a sag: the driver's gate level
-       (24 to 92 ns) is slower than the dwell. Open.
+       the bench prints each step's drift. At f1d0c24 a doubled dwell moved
+       P1dB by +0.06, -0.62 and +2.43 dB at tt, ss_cold and ff_cold. With
+       the stage loop P1dB at ff_cold reads 16.76 dBm, and the doubled
+       dwell moves it by +0.05 dB at tt, -0.05 dB at ss_cold and +0.22 dB at
+       ff_cold.
      - compression at 17 and 34 ns, tt, ss_cold, ff_cold
      - yes
    * - 5.R13. With four on, the primary falls short of the one-on primary.
      - serious
      - Each pattern runs 60 ns and is read after its drift (under 0.1 dB).
        The bypass split (4 pF on the driver and on each stage) moved the
-       error by 0.02 dB, so it was not kept. Open.
-     - function, every corner: primary_ratio_db -1.12 dB (ff_cold) to -1.77 dB (ss_hot); step error 1.11 to 1.48 dB
+       error by 0.02 dB, so it was not kept. With the stage loop the error
+       is met at tt, ss_cold and ff_cold and still open at ss_hot and
+       ff_hot.
+     - function, every corner: primary_ratio_db -0.90 dB (ff_cold) to -1.57 dB (ss_hot); step error 0.90 to 1.32 dB (1.11 to 1.48 dB at f1d0c24)
      - yes
    * - 5.R14. No bench showed the drains within the rails.
      - moderate
@@ -571,8 +586,9 @@ failures log.
      - Built and measured: the mid-point straight on ``vbd`` with a filtered
        tail copy settled the gate level in 9 to 21 ns against 24 to 92 ns,
        but with the faster loop it cost 0.4 dB of S21 and 2.3 dB of P1dB at
-       ss_cold, so it was not kept. The stiff ``vbd`` diode goes with the
-       bias redraw.
+       ss_cold, so it was not kept. The stiff ``vbd`` diode (20 fingers)
+       landed with the bias redraw; the driver's gate level still settles
+       with 62 to 96 ns, but the staircase no longer reads it (5.R12).
      - driver_step, every corner, both cells; sign-off run of 2c9cd36
      - yes
    * - 5.20. The drift is set by a node of about 5 ns.
@@ -584,18 +600,18 @@ failures log.
      - yes
    * - 5.21. The stage loop would fight the off clamp.
      - serious
-     - In the loop variant the loop's tail is off with its stage and the
-       clamp sits on the loop's side of the feeds: an off stage drew 0.18 uA
-       at tt and 0.09 mA at full drive at ff_hot. Not landed.
-     - function, tt and ff_hot; bias, tt (variant)
-     - variant only
+     - The loop's tail is off with its stage and the clamp sits on the
+       loop's side of the feeds: an off stage draws 0.2 uA at tt idle and
+       0.077 mA at full drive at ff_hot.
+     - bias, every corner; function, every corner (``off_stage_rail``)
+     - yes
    * - 5.22. A stage loop sensing mid-rail directly runs out of headroom.
      - serious
-     - The variant lifts the sense a third of the way to ``vdd_pa``: its
-       tail has 196 mV beyond Vdsat at ss_cold. The bias redraw does the
-       same for the ``vbn`` loop (268 mV). Neither landed.
-     - operating points, ss_cold (variants)
-     - variant only
+     - The stage loop lifts its sense a third of the way to ``vdd_pa``: its
+       tail has 210 mV beyond Vdsat at ss_cold. The redrawn bias generator
+       does the same for the ``vbn`` loop (268 mV).
+     - tails, ss_cold (design bench, schematic device names)
+     - yes
    * - 5.23. Dwelling fit runs for the model had no room in CI.
      - serious
      - Goes with the model's own round.

@@ -522,3 +522,88 @@ ss_cold for a step to +4 dBm, driver_step), because the loop's gain of 2 to
 5 cannot follow the class-AB rise of the NMOS current. Why the faster
 loop costs swing was not isolated in the round. The cell went back to the landed loop. The stiffer ``vbd`` that the plan books for
 the mid-point waits for the bias redraw.
+
+Stage loop round
+================
+
+The stage's common-mode loop landed with its layout, together with the
+redrawn bias generator. Runs are ``signoff sim`` runs of the named bench and
+corner with the stage and bias extracted, unless they say "schematic";
+"sign-off run" is the ``signoff run`` of commit 1a24782.
+
+Stage current up 14% once the replica moved to mid-rail
+-------------------------------------------------------
+
+With the replica's drain at mid-rail and the stage's drains held there by
+the loop, the stage drew 5.74 mA at tt against 5.03 mA before (bias, tt,
+schematic), and 20 mismatch samples ran to +27.8%. The replica's feed had
+been set against the self-biased stage. The PMOS master's NMOS
+(``xnm_p``) went from 10 to 9.2 um, which gives 4.94 mA a stage at tt with
+the extracted core, the new typical value in the bias and core benches.
+Over the corners the stage current spans -9.4% (ss_hot) to +13.1% (ff_hot)
+of it, and the mismatch samples -9.4% to +8.3% (sign-off run).
+
+The vbn loop lost its margin to the lift
+----------------------------------------
+
+The redrawn bias generator senses its replica's drain through a 67 and
+134 kohm divider, whose tap carries the pair's gate and the bars' own
+capacitance. Extracted, the ``vbn`` loop had 44.3 degrees at ss_cold
+(bias_loop), under the row's 45. A 0.5 pF MIM across the lower bar
+(``xcff``), about twice the tap's capacitance, makes the divider flat
+through crossover: 62.0 degrees at ss_cold and 58.9 to 68.4 degrees over
+the corners (sign-off run).
+
+The driver's idle current fell with the new vbd diode
+-----------------------------------------------------
+
+The ``vbd`` diode grew to 20 fingers with a 26-finger feed, and the
+driver's idle current fell from 13.7 to 12.5 mA at tt (bias), which cost
+0.54 dB of driver gain (gain_book, tt) and brought S21 to 12.16 dB at tt and
+9.70 dB at ss_hot (sign-off run of aff73f4). A
+28-finger feed restored 13.4 mA and gave 12.49 and 10.07 dB (sparam, tt and
+ss_hot).
+
+The enable bench compared unlike histories
+------------------------------------------
+
+The enable bench took the all-on step against stage 1 of the en4 run, which
+had been on since the RF started, and took each active stage's current
+after en4 against the three-on current. Both read as never settling: with
+four on each stage draws more at full drive than with three, and the two
+runs' drains drift apart with the RF start's own transient. The all-on
+step is now taken against a run with all four on from the start, and each
+current against its own new level. Both runs still carry the RF start's
+transient, which decays with 15 to 20 ns, so the all-on figure remains a
+comparison of two settling runs.
+
+Enable ring-down and the precharge pulse
+----------------------------------------
+
+After all four enable without RF, the output rang above 1 mV for 10.84 ns
+at ss_cold and 10.60 ns at ss_hot (ringdown). The second disturbance comes
+when the precharge pulse ends and the loop's tail turns on, 8.5 ns after
+the step at ss_cold, because the pulse is an RC delay that follows the
+resistor and cap corners. The delay cap went from 10.5 to 8.5 um a side,
+which brings ``settle_enable`` to 8.94 ns (ss_cold) and 9.07 ns (ss_hot); a
+9.5 um cap gave 10.37 ns at ss_cold. The shorter pulse leaves the enabled
+stages' drains further from their final level, and ``enable_recovery``
+then reads the record's 47.8 ns at tt, ss_cold, ss_hot and ff_hot against
+21.8 to 42.5 ns with the longer pulse (sign-off run of aff73f4), where it was missed at ss_cold and
+ff_hot already. At tt the enabled stages end 21 mV from the reference
+against a 20 mV band.
+
+RF removal kicks the stages' gates
+----------------------------------
+
+``settle_rf_off`` reads 20.4 ns at tt and 17.5 ns at ff_cold (sign-off run).
+A run that saved the internal nodes (ringdown deck, rf_off_k4, ss_cold,
+schematic) shows the sequence: when the RF stops, the driver drains' mean
+jumps from 0.65 to 1.17 V, because the driver's loop, with a gain of about
+4.5, had let it sag under drive. The step passes the 20 pF and the gate
+coupling caps, lifts ``sw_out`` by 0.45 V and both gates with it, and the
+stages' drains fall to ground for about 6 ns. The loop then swings them up
+to 1.29 V and back, and the interwinding capacitance of the transformers
+carries that common-mode swing to the output as a 3 to 5 mV bump. The
+lever is the driver's common mode under drive, which the faster driver loop
+of the last round did not hold either; the row stays open.

@@ -20,7 +20,7 @@ rf_inp/rf_inn --> pa_driver --drv_p/n--> | ----------> pa_stage x4 --out1..4--> 
 
 ## Results
 
-Figures from `signoff run signoff/aegen.toml` at commit f1d0c24 on
+Figures from `signoff run signoff/aegen.toml` at commit 1a24782 on
 2026-12-23 (`build/signoff/aegen/spec/values.csv` of that run), with the
 drawn stage and bias generator extracted (Magic, capacitance only, fingers
 merged by `layout/merge.py`) and the driver, bypass and combiner on their
@@ -31,44 +31,44 @@ run at no analog corner and stand in the tt column.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
-| function_tt (dB) | at most 1 | 1.24 |  |  |  |  | open |
-| function (dB) | at most 1 | 1.24 | 1.38 | 1.48 | 1.11 | 1.43 | open |
-| p1db (dBm) | at least 14 | 16.65 | 14.72 | 15.36 | 10.28 | 14.67 | open |
-| de_p1db (%) | at least 25 | 40.9 | 36.09 | 37.86 | 14 | 27.69 | open |
-| de_backoff (%) | at least 18 | 29.29 | 25.18 | 26.38 | 8.47 | 17.81 | open |
-| gain (dB) | at least 12 | 12.95 | 13.22 | 10.6 | 16.93 | 13.41 | open |
-| stability_k | at least 1 | 16.82 | 9.84 | 12.24 | 18.74 | 25.2 | met |
-| stability_delta | at most 1 | 0.932 | 0.933 | 0.929 | 0.933 | 0.928 | met |
-| settle_enable (ns) | at most 10 | 7.85 | 11.08 | 10.71 | 5.73 | 6.34 | open |
-| settle_rf_off (ns) | at most 10 | 11.55 | 1.33 | 14.16 | 10.33 | 8.53 | open |
-| iq_low (%) | within 15 | 0.0349 | -5.07 | -8.54 | 10 | 6.64 | met |
-| iq_high (%) | within 15 | 0.0349 | -5.07 | -8.54 | 10 | 6.64 | met |
-| iq_low_mismatch (%) | within 15 | -8.92 to 12.73 |  |  |  |  | met |
-| iq_high_mismatch (%) | within 15 | -7.83 to 13.96 |  |  |  |  | met |
-| iq_total (mA) | at most 40 | 36.13 |  |  |  |  | met |
-| startup (us) | at most 20 | 8.77 | 10.6 | 9.49 | 8.24 | 7.28 | met |
-| bias_loop (deg) | at least 45 | 56.2 | 65.84 | 54.22 | 56.32 | 48.96 | met |
-| model_p1db (dB) | at most 1 | 0.932 | 1.33 | 0.764 | 3.61 | 5.1 | open |
-| im3_backoff (dBc) | at most -30 | -21.55 | -24.42 | -20.33 | -32.16 | -30.13 | stretch |
+| function_tt (dB) | at most 1 | 0.996 |  |  |  |  | met |
+| function (dB) | at most 1 | 0.996 | 0.936 | 1.23 | 0.896 | 1.32 | open |
+| p1db (dBm) | at least 14 | 17.07 | 16.25 | 15.71 | 16.76 | 16.55 | met |
+| de_p1db (%) | at least 25 | 43.4 | 42.26 | 39.7 | 38.55 | 38.29 | met |
+| de_backoff (%) | at least 18 | 32.56 | 31.27 | 28.36 | 26.78 | 26.4 | met |
+| gain (dB) | at least 12 | 12.49 | 12.38 | 10.07 | 16.47 | 13.13 | open |
+| stability_k | at least 1 | 16.94 | 10.27 | 12.44 | 19.09 | 25.02 | met |
+| stability_delta | at most 1 | 0.932 | 0.935 | 0.931 | 0.933 | 0.928 | met |
+| settle_enable (ns) | at most 10 | 6.49 | 8.94 | 9.07 | 5.28 | 7.35 | met |
+| settle_rf_off (ns) | at most 10 | 20.38 | 13.84 | 11.92 | 17.51 | 7.12 | open |
+| iq_low (%) | within 15 | 0.0554 | -8.19 | -9.39 | 11.65 | 13.07 | met |
+| iq_high (%) | within 15 | 0.0554 | -8.19 | -9.39 | 11.65 | 13.07 | met |
+| iq_low_mismatch (%) | within 15 | -9.37 to 6.36 |  |  |  |  | met |
+| iq_high_mismatch (%) | within 15 | -7.08 to 8.32 |  |  |  |  | met |
+| iq_total (mA) | at most 40 | 34.91 |  |  |  |  | met |
+| startup (us) | at most 20 | 8.29 | 10.14 | 8.97 | 7.8 | 10.01 | met |
+| bias_loop (deg) | at least 45 | 63.28 | 62.03 | 58.9 | 66.81 | 68.35 | met |
+| model_p1db (dB) | at most 1 | 0.162 | 0.243 | 0.246 | 7.5 | 4.22 | open |
+| im3_backoff (dBc) | at most -30 | -15.7 | -15.03 | -16.29 | -30.69 | -28.66 | stretch |
 | ctrl_bench | at most 0 | 0.00 |  |  |  |  | met |
 | ctrl_reset | at most 0 | 0.00 |  |  |  |  | met |
 | flow_slack_slow (ns) | at least 0 | 0.614 |  |  |  |  | met |
 | flow_slack_fast (ns) | at least 0 | 0.152 |  |  |  |  | met |
 | flow_violations | at most 0 | 0.00 |  |  |  |  | met |
-| settle_rails (ns) | at most 10 | 25 | 25 | 25 | 25 | 25 | open |
+| settle_rails (ns) | at most 10 | 24.9 | 25 | 25 | 24.9 | 25 | open |
 | iq_backoff (%) | within 15 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| startup_enables_low (us) | at most 20 | 0.0314 | 0.0183 | 0.0155 | 0.0423 | 0.0411 | met |
-| off_stage_rail (mA) | at most 0.1 | -0.0133 | -0.0111 | -0.0071 | -0.0217 | 0.0632 | met |
+| startup_enables_low (us) | at most 20 | 0.0193 | 0.0559 | 0.00731 | 0.0311 | 0.0381 | met |
+| off_stage_rail (mA) | at most 0.1 | 0.00015 | -0.00215 | -0.000282 | 0.00133 | 0.0767 | met |
 | combiner_loss (dB) | at most 1.3 | 1.2 |  |  |  |  | met |
-| enable_recovery (ns) | at most 40 | 47.79 | 47.79 | 47.79 | 47.79 | 47.79 | open |
-| rail_peak (ohm) | at most 35 | 22.85 | 20.73 | 26.31 | 17.52 | 23.78 | met |
-| rail_peak_drv (ohm) | at most 35 | 10.13 | 10.57 | 10.73 | 8.93 | 9.4 | met |
+| enable_recovery (ns) | at most 40 | 47.79 | 47.79 | 47.79 | 22.7 | 47.78 | open |
+| rail_peak (ohm) | at most 35 | 22.77 | 20.88 | 25.97 | 17.63 | 23.32 | met |
+| rail_peak_drv (ohm) | at most 35 | 10.21 | 10.8 | 10.79 | 9.04 | 9.42 | met |
 
 The `function` rows are taken at the stated full drive, +8 dBm at every
 corner, each pattern read after 60 ns once its output has stopped moving.
 P1dB is read on a staircase of 17 ns steps, 1 dB apart near compression,
 with the crossing interpolated. The typical stage current in the iq rows is
-the tt result of the bias bench with the extracted core, 5.03 mA a stage,
+the tt result of the bias bench with the extracted core, 4.94 mA a stage,
 set in `bench/bias.py`.
 
 ## Blocks
@@ -77,10 +77,11 @@ The cells are hand-written SPICE in `cells/`, one block a file:
 `pa_driver` (complementary class-AB common-source pair, NMOS and PMOS
 AC-coupled from the pins, with a 400 ohm termination leg a side, a 300 ohm
 load and a common-mode loop that holds its drains near mid-rail), `pa_stage`
-(complementary push-pull pair with its input switches, a PMOS self-biased
-from its drain, a primary short for the off state, a dummy load and
-neutralisation), `pa_bias` (CTAT plus PTAT reference and replica loops for
-the stage NMOS gates and the driver), `pa_bypass` (the 20 pF of de-Q'd
+(complementary push-pull pair with its input switches, a common-mode loop
+that holds its drains at mid-rail through its PMOS gates, a primary short
+for the off state, a dummy load and neutralisation), `pa_bias` (CTAT plus
+PTAT reference, a replica loop for the stage NMOS gates with its replica's
+drain at mid-rail, and a diode for the driver's NMOS gates), `pa_bypass` (the 20 pF of de-Q'd
 bypass, 14 pF on the driver's rail and 1.5 pF on each stage rail) and
 `pa_combiner` (lumped transformers, k = 0.75, Q = 12, m = 0.38).
 `cells/aegen_pa.spice` wires them into the 20-pin top level. The benches are plain ngspice decks in
@@ -110,7 +111,8 @@ both output NMOS on instead; that form is not built yet and stands in
 The drawn core has its own configuration, `signoff/core.toml`: DRC (KLayout
 and Magic) and LVS of both cells, and the core bench, in which stage 1 runs
 with the bias generator, both extracted, and the other three stages off. The
-stage and bias cells did not change in this round. The crossings of process
+stage gained its common-mode loop and lost its self-bias network, and the
+bias generator lost its `vbp` loop; both were redrawn in this round. The crossings of process
 against passives are in `doc/crossings.rst`, and the drive chain's budget,
 its bias nodes' time constants, the drawn core and the model in
 `doc/design.rst`.
