@@ -150,13 +150,11 @@ of a `make test` run of that commit.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit c5dd064, with an empty HOME, took
-1,022 s on 8 cores on 2026-12-23, while three compression runs of the dwell
-test (at the lowest priority) and a `make` on another clone ran beside it.
-It ended in SIGNOFF OPEN for `signoff/aegen.toml`, with every failure on the
-pending list, and SIGNOFF PASS for `signoff/core.toml`. The sign-off run of
-f1d0c24 took 16 min and 101 core-minutes, with five short design runs and
-three low-priority compression runs beside it. The longest benches are the compression bench (four
+`.ci/run` on a clean clone of commit aaad6ff, with an empty HOME, took
+1,288 s (145 core-minutes of user time) on 8 cores on 2026-12-23, with
+nothing else running on the machine. It ended in SIGNOFF OPEN for
+`signoff/aegen.toml`, with every failure on the pending list, and SIGNOFF
+PASS for `signoff/core.toml`. The longest benches are the compression bench (four
 on and two on, 7 to 10 minutes a corner alone) and the model bench, which
 repeats the four-on staircase; both have raised limits in
 `signoff/aegen.toml`, because signoff stops a bench after 30 minutes.
