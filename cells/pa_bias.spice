@@ -80,8 +80,8 @@ xrep_n dn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 * replica's drain, so the replica carries 1.3% more than xsrc_n gives it.
 xrlift_a dn dn_lift vss sky130_fd_pr__res_high_po_0p35 l=60
 xrlift_b dn_lift vdd vss sky130_fd_pr__res_high_po_0p35 l=120
-* 0.5 pF across the lower bar, about twice the tap's own capacitance, so the
-* lift passes the loop's signal flat instead of adding a pole near crossover
+* 0.5 pF across the lower bar, so the lift passes the loop's signal flat:
+* without it the tap's own capacitance cost the loop 18 degrees at ss_cold
 xcff dn_lift dn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrref_a vdd ref vss sky130_fd_pr__res_high_po_0p35 l=60
 xrref_b ref vss vss sky130_fd_pr__res_high_po_0p35 l=120

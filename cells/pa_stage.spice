@@ -88,8 +88,10 @@ xebufn en_on en_off vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 xebufp en_on en_off vdd_pa vdd_pa sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=3.3 pd=0.58 ps=13.3
 
-* precharge pulse, pre = en_on and not en_late, about 3.5 ns at tt
+* precharge pulse, pre = en_on and not en_late
 * The delay is a kit resistor into a MIM cap, so it follows the res and cap corners.
+* At 10.5 um the loop's release came 8.5 ns after the step at ss_cold and the
+* output still rang at 10 ns; 9.5 um was not enough either.
 xrdel en_on en_slow vss_pa sky130_fd_pr__res_high_po_0p35 l=20
 xcdel en_slow vss_pa sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xdinvn en_late_b en_slow vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -151,8 +153,8 @@ xrref3 ref_mid vss_pa vss_pa sky130_fd_pr__res_high_po_0p35 l=30
 xcref_up vdd_loop ref sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcref_dn ref vss_pa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* tail from vbn, six output fingers, 135 to 180 uA: crossover 19 to 40 MHz
-* over the corners, highest at ss, -40 C
+* tail from vbn, six output fingers, 135 to 180 uA: crossover 19 to 31 MHz
+* over the corners when extracted, highest at ss, -40 C
 xtail tail tail_gate vss_pa vss_pa sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
 + ad=4.35 as=5.8 pd=1.74 ps=2.32
 xtail_on vbn bias_on tail_gate vss_pa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
