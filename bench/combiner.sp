@@ -2,19 +2,21 @@
 * Each active primary is driven by a balanced unit AC voltage. An off stage
 * stands in as its 160 um primary short (about 3 ohm across) and its two NMOS
 * idling at vbn with no drain voltage (about 6 ohm each side), and every stage as its
-* 0.66 pF of drain capacitance. The output has the package's bond wires and 50 ohm.
+* 0.89 pF of drain capacitance: the schematic's 0.66 pF and the 0.23 pF that the
+* extracted stage adds, which the primary MIM was trimmed by. The output has the
+* package's bond wires and 50 ohm.
 
 * 4 on
-cst1_k4 p1_k4 n1_k4 0.66p
+cst1_k4 p1_k4 n1_k4 0.89p
 vp1_k4 p1_k4 0 dc 0 ac 0.5
 vn1_k4 n1_k4 0 dc 0 ac 0.5 180
-cst2_k4 p2_k4 n2_k4 0.66p
+cst2_k4 p2_k4 n2_k4 0.89p
 vp2_k4 p2_k4 0 dc 0 ac 0.5
 vn2_k4 n2_k4 0 dc 0 ac 0.5 180
-cst3_k4 p3_k4 n3_k4 0.66p
+cst3_k4 p3_k4 n3_k4 0.89p
 vp3_k4 p3_k4 0 dc 0 ac 0.5
 vn3_k4 n3_k4 0 dc 0 ac 0.5 180
-cst4_k4 p4_k4 n4_k4 0.66p
+cst4_k4 p4_k4 n4_k4 0.89p
 vp4_k4 p4_k4 0 dc 0 ac 0.5
 vn4_k4 n4_k4 0 dc 0 ac 0.5 180
 xc_k4 p1_k4 n1_k4 p2_k4 n2_k4 p3_k4 n3_k4 p4_k4 n4_k4 out_k4 gnd_k4 pa_combiner
@@ -25,16 +27,16 @@ lgnd_k4 gnd_k4 wg_k4 1n
 rwgnd_k4 wg_k4 0 0.5
 
 * 3 on
-cst1_k3 p1_k3 n1_k3 0.66p
+cst1_k3 p1_k3 n1_k3 0.89p
 vp1_k3 p1_k3 0 dc 0 ac 0.5
 vn1_k3 n1_k3 0 dc 0 ac 0.5 180
-cst2_k3 p2_k3 n2_k3 0.66p
+cst2_k3 p2_k3 n2_k3 0.89p
 vp2_k3 p2_k3 0 dc 0 ac 0.5
 vn2_k3 n2_k3 0 dc 0 ac 0.5 180
-cst3_k3 p3_k3 n3_k3 0.66p
+cst3_k3 p3_k3 n3_k3 0.89p
 vp3_k3 p3_k3 0 dc 0 ac 0.5
 vn3_k3 n3_k3 0 dc 0 ac 0.5 180
-cst4_k3 p4_k3 n4_k3 0.66p
+cst4_k3 p4_k3 n4_k3 0.89p
 ron4p_k3 p4_k3 0 6
 ron4n_k3 n4_k3 0 6
 rshort4_k3 p4_k3 n4_k3 3
@@ -46,17 +48,17 @@ lgnd_k3 gnd_k3 wg_k3 1n
 rwgnd_k3 wg_k3 0 0.5
 
 * 2 on
-cst1_k2 p1_k2 n1_k2 0.66p
+cst1_k2 p1_k2 n1_k2 0.89p
 vp1_k2 p1_k2 0 dc 0 ac 0.5
 vn1_k2 n1_k2 0 dc 0 ac 0.5 180
-cst2_k2 p2_k2 n2_k2 0.66p
+cst2_k2 p2_k2 n2_k2 0.89p
 vp2_k2 p2_k2 0 dc 0 ac 0.5
 vn2_k2 n2_k2 0 dc 0 ac 0.5 180
-cst3_k2 p3_k2 n3_k2 0.66p
+cst3_k2 p3_k2 n3_k2 0.89p
 ron3p_k2 p3_k2 0 6
 ron3n_k2 n3_k2 0 6
 rshort3_k2 p3_k2 n3_k2 3
-cst4_k2 p4_k2 n4_k2 0.66p
+cst4_k2 p4_k2 n4_k2 0.89p
 ron4p_k2 p4_k2 0 6
 ron4n_k2 n4_k2 0 6
 rshort4_k2 p4_k2 n4_k2 3
@@ -68,18 +70,18 @@ lgnd_k2 gnd_k2 wg_k2 1n
 rwgnd_k2 wg_k2 0 0.5
 
 * 1 on
-cst1_k1 p1_k1 n1_k1 0.66p
+cst1_k1 p1_k1 n1_k1 0.89p
 vp1_k1 p1_k1 0 dc 0 ac 0.5
 vn1_k1 n1_k1 0 dc 0 ac 0.5 180
-cst2_k1 p2_k1 n2_k1 0.66p
+cst2_k1 p2_k1 n2_k1 0.89p
 ron2p_k1 p2_k1 0 6
 ron2n_k1 n2_k1 0 6
 rshort2_k1 p2_k1 n2_k1 3
-cst3_k1 p3_k1 n3_k1 0.66p
+cst3_k1 p3_k1 n3_k1 0.89p
 ron3p_k1 p3_k1 0 6
 ron3n_k1 n3_k1 0 6
 rshort3_k1 p3_k1 n3_k1 3
-cst4_k1 p4_k1 n4_k1 0.66p
+cst4_k1 p4_k1 n4_k1 0.89p
 ron4p_k1 p4_k1 0 6
 ron4n_k1 n4_k1 0 6
 rshort4_k1 p4_k1 n4_k1 3
