@@ -166,6 +166,16 @@ driver rail, peak 0.3 to 10 GHz (ohm)           10.1  10.6    10.7   8.9     9.4
 driver rail at 4.8 GHz (ohm)                    3.8   3.6     3.7    3.8     4.0
 =============================================== ===== ======= ====== ======= ======
 
+Those rail figures include the damping that the driver's and stages' own
+conductance adds. The bypass bench puts the bypass alone on the bond wires,
+with no device across the rails, so it shows what the damping branches do by
+themselves: the driver's rail peaks at 26.9 (ss_cold) to 33.2 ohm (ff_cold)
+on its bypass alone, and at 94.4 ohm at tt with the damping resistors shorted
+(``fault_deq_short``), so its row ``bypass_peak_drv`` (at most 35 ohm) is
+the one that the planted short is aimed at. A stage rail's single branch
+leaves it at 89 to 118 ohm alone, which is why no row is set there: on, the
+stage damps its own rail (``rail_peak``); off, it draws no current.
+
 At P1dB the driver's rail ripples by 162 mV peak to peak at tt and 157 mV
 at ss_hot, and a stage rail by 123 and 103 mV (compression). Each is inside
 the budget's 20% current margin; the stage ripple is the price of moving the
@@ -179,34 +189,63 @@ gives the voltage gain of each step from the source EMF: the input network
 (driver gate over EMF), the driver (its drains over its gates), the coupling
 to stage 1's NMOS gates, the stage (its primary over its gates) and the
 combiner (the load over stage 1's primary). With the 100 ohm source and
-50 ohm load, S21 is the sum plus 9.03 dB.
+50 ohm load, S21 is the sum plus 9.03 dB. The table is from commit 10eb067
+(gain_book at each corner, extracted stage and bias, the primary MIM
+trimmed to 16 um).
 
 =============================== ======= ======= ======= ======= =======
 step (dB)                       tt      ss_cold ss_hot  ff_cold ff_hot
 =============================== ======= ======= ======= ======= =======
-input network                   -5.22   -5.04   -4.95   -5.63   -5.51
-driver                          +1.20   +0.07   -0.16   +3.83   +2.84
-coupling to the stage gates     -1.81   -1.60   -1.70   -1.95   -2.05
-stage                           +7.44   +9.33   +7.18   +8.89   +6.16
-combiner                        +2.31   +1.43   +1.21   +2.76   +2.95
-S21 (sparam)                    12.95   13.22   10.60   16.93   13.41
+input network                   -5.22   -5.02   -4.95   -5.62   -5.52
+driver                          +1.08   -0.23   -0.22   +3.64   +2.80
+coupling to the stage gates     -1.83   -1.67   -1.79   -1.96   -2.08
+stage                           +6.15   +7.53   +5.11   +8.33   +5.70
+combiner                        +3.48   +3.13   +3.29   +3.03   +3.21
+S21 (sum + 9.03)                12.69   12.77   10.48   16.45   13.14
+driver idle current (mA)        13.36   8.83    12.67   14.35   20.58
 =============================== ======= ======= ======= ======= =======
 
 The input network loses 5 dB because the source's 50 ohm a side forms a pole
 near 2.3 GHz on the driver's 1.4 pF. The 400 ohm leg already leaves the
-resistive divider at 0.9, so raising it further gains little. The driver's
-gain is small because its load is a capacitance: 8.17 pF a side is 123 mS at
-2.4 GHz, against 15 mS on the schematic's real part, so the gain falls at
-6 dB an octave. About 3 dB of that load is the extracted gate network's
-wiring, and the coupling loss is the gate network too. The combiner's step
-moves by 1.7 dB over the corners because its tuning MIMs follow the cap
-corner.
+resistive divider at 0.9, so raising it further gains little (800 ohm:
+0.16 dB at ss_hot, at twice the time constant of the driver's gate level).
+The driver's gain is small because its load is a capacitance: 8.17 pF a
+side is 123 mS at 2.4 GHz, against 15 mS of real part, so the gain falls at
+6 dB an octave. The primary MIM was trimmed from 19.3 to 16 um because the
+extracted stage adds drain capacitance (failures log, the primary tuning);
+the combiner bench's stand-in for the drain capacitance rose from 0.66 to
+0.89 pF with it, and keeps each primary within 15 degrees of real.
 
-The 1.4 dB missing at ss_hot is in the driver (1.4 dB under tt, from its
-lower transconductance at ss and 85 C) and the combiner's detuning
-(1.1 dB). The driver's idle current is at its budget (14 mA at tt), and the
-lever left is the stage's gate network, whose load and coupling cost about
-4.8 dB at every corner.
+The gain at ss_hot is 1.5 dB short. Against tt it loses 1.3 dB in the
+driver (its transconductance per milliampere at 85 C and ss) and 1.0 dB in
+the stage. The extraction costs 3.7 dB there: S21 at ss_hot is 13.75 dB with
+the stage and bias on their schematics. The gain round took that apart
+(failures log, gain round): the gate nodes' wiring costs 1.66 dB, the
+drains' 1.06 dB and the output devices' junctions 0.79 dB, and the driver, a
+current into about 8 pF a side, loses about 0.05 dB for every 10 fF that a
+stage adds. The levers measured in that round:
+
+=============================================== ============= ===========
+variant (scratch copy, sparam, ss_hot)          S21 at ss_hot kept
+=============================================== ============= ===========
+landed (1a24782)                                10.07         
+no series switch, no 20 pF, no dummy            12.07         no: an off stage draws 21.8 mA at ff_hot
+no dummy                                        10.18         no: redraw for 0.11 dB
+20 pF cut to 11 pF                              10.22         no: redraw for 0.15 dB
+neutralisation 10.5 and 6 um                    10.16         no: K falls to 7.1
+driver feed 34 fingers (37.5 mA in all at tt)   11.01         no: see below
+driver feed 40 fingers (40.1 mA in all at tt)   11.76         no: over the 40 mA
+primary MIM 16 um                               10.48         yes
+primary 16 um and driver feed 38 fingers        11.93         no: P1dB at ff_cold 14.72 dBm
+=============================================== ============= ===========
+
+The driver's idle current buys about 0.36 dB a milliampere at ss_hot, but
+the same current at ff_cold takes away the driver's class-AB rise, which
+there masks the stages' soft compression: with 38 fingers P1dB at ff_cold
+fell from 16.76 to 14.72 dBm and the back-off efficiency from 26.8 to 17.6%
+(compression, ff_cold). The levers left are a driver current that rises at
+ss and 85 C without rising at ff and -40 C, and a redrawn stage with less
+gate and drain wiring; the gain row stays open.
 
 S21 peaks near 1.9 GHz, 2.3 dB above its value at 2.4 GHz (sparam, tt).
 The output network is centred: the stage's and combiner's steps together
@@ -315,10 +354,14 @@ left the enable and RF-removal figures where they were (enable, ringdown,
 ss_cold, schematic variant), so it was not kept.
 
 The gate network is unchanged: the 20 pF, the 120 um series switch and the
-dummy stay, because the probe without the switch doubled the step error at
-ff_hot by putting the RF on the off stages' gates. An off stage's gates
-swing 105 to 222 mV peak to peak at full drive (function, k = 3 run), and
-it draws 0.077 mA at ff_hot (``off_stage_rail``).
+dummy stay. Without them (extracted stage edited to match, gain round) S21
+at ss_hot rose from 10.07 to 12.07 dB, but an off stage with the RF on its
+gates drew 21.8 mA at ff_hot and 2.8 mA at tt against the 0.1 mA of
+``off_stage_rail``, the one-on step came out 2.89 dB short at ff_hot
+(function, ff_hot), and an enabling stage moved the driver drains' common
+mode by 148 mV (enable, tt). With the switch an off stage's gates swing 105
+to 222 mV peak to peak at full drive (function, k = 3 run), and it draws
+0.077 mA at ff_hot (``off_stage_rail``).
 
 Drawn core
 ==========

@@ -503,11 +503,17 @@ failures log.
      - yes
    * - 4.R11. The gate network costs gain.
      - serious
-     - Kept: the series switch, its 20 pF and the dummy stay, because the
-       probe without the switch doubled the step error at ff_hot. The new
-       MIMs of the loop have their bottom plates on ``vss_pa``; the coupling
-       MIMs were not moved. Gain at ss_hot open.
-     - sparam, ss_hot: S21 10.07 dB
+     - Kept: the series switch, its 20 pF and the dummy stay. Without them
+       an off stage drew 21.8 mA at ff_hot with the RF on its gates and the
+       one-on step came out 2.89 dB short. The new MIMs of the loop have
+       their bottom plates on ``vss_pa``; the coupling MIMs were not moved,
+       since a bottom plate costs the driver alike on either side of the
+       20 pF. The primary MIM was trimmed for the extracted drain
+       capacitance. Gain at ss_hot open (design note, gain book; failures
+       log, gain round).
+     - sparam, ss_hot: S21 10.07 dB at 1a24782, 10.48 dB with the trimmed
+       primary (10eb067); without the switch 12.07 dB; function, ff_hot,
+       without the switch: ``off_stage_rail`` 21.8 mA, step error 2.89 dB
      - yes
    * - 4.17. A 10 ns loop needs RF-blocking resistors of tens of ohms.
      - serious
@@ -589,7 +595,12 @@ failures log.
        ss_cold, so it was not kept. The stiff ``vbd`` diode (20 fingers)
        landed with the bias redraw; the driver's gate level still settles
        with 62 to 96 ns, but the staircase no longer reads it (5.R12).
-     - driver_step, every corner, both cells; sign-off run of 2c9cd36
+       Tried again on the stiff ``vbd`` with the landed loop (gain round):
+       the drains' mean fell to 0.38 V under drive at tt and the step error
+       rose to 1.29 dB, with ``enable_recovery`` and ``settle_rf_off``
+       unchanged, so it was not kept (failures log).
+     - driver_step, every corner, both cells; sign-off run of 2c9cd36;
+       enable, ringdown and function, tt, scratch copy of 10eb067
      - yes
    * - 5.20. The drift is set by a node of about 5 ns.
      - serious

@@ -250,6 +250,15 @@ miss. It should be caught by ``settle_rails`` once that row is met, or by a
 bypass whose damping branch carries enough of the 4 pF to hold the off-stage
 rail under 35 ohm.
 
+In the gain round the fault was re-aimed at a bench whose row it really
+moves: the bypass bench puts the bypass alone on the bond wires, with no
+device across the rails, and its row ``bypass_peak_drv`` bounds the driver's
+rail at 35 ohm. Without the fault the peak is 26.9 (ss_cold) to 33.2 ohm
+(ff_cold); with it, 94.4 ohm at tt (bypass, scratch runs). The stage rails'
+single damping branch leaves them at 89 to 118 ohm on their own, so no row is
+set there: a stage rail is damped by its own devices when on (``rail_peak``)
+and carries no current when off.
+
 NMOS loop tail out of saturation at ss_cold
 -------------------------------------------
 
@@ -607,3 +616,86 @@ to 1.29 V and back, and the interwinding capacitance of the transformers
 carries that common-mode swing to the output as a 3 to 5 mV bump. The
 lever is the driver's common mode under drive, which the faster driver loop
 of the last round did not hold either; the row stays open.
+
+Gain round
+==========
+
+The entries below are from the round that went after the gain at ss_hot
+(10.07 dB against 12 in the sign-off run of 1a24782). Every variant was an
+S-parameter run at ss_hot (``signoff sim signoff/aegen.toml sparam --corner
+ss_hot``) of a scratch copy, with the extracted stage and bias edited in the
+merged netlists and the schematics alike, unless an entry says otherwise.
+
+Where the extraction's 3.7 dB goes
+----------------------------------
+
+The same corner on the schematics gives 13.75 dB. Taking the extraction's
+capacitors off one group at a time gave 11.73 dB without those on the gate
+nodes (1.66 dB), 11.13 dB without those on the drains (1.06 dB) and 10.86 dB
+with the output devices' junction areas back at the schematic's (0.79 dB).
+Inside those groups, the gate nodes to the rails cost 0.81 dB, the gate to
+drain coupling 0.76 dB and the switch nodes to the rails (mostly the 20 pF's
+bottom plate, 153 fF a side) 0.69 dB. The driver is a current into about
+8 pF a side, so every 10 fF a stage adds costs about 0.05 dB.
+
+The gate network without the series switch
+------------------------------------------
+
+Without the 20 pF, the series switch and the dummy, the gate caps hang
+straight on the driver drains, and S21 at ss_hot rose to 12.07 dB. But an off
+stage then carries the RF on its gates: it drew 21.8 mA at full drive at
+ff_hot and 2.8 mA at tt (``off_stage_rail``, limit 0.1 mA), its current
+reached the output through its shorted primary, and the one-on step came out
+2.89 dB short at ff_hot (function, tt and ff_hot, scratch copy). The enable
+bench showed the gate charge of an enabling stage on the shared drains: the
+driver drains' common mode moved by 148 mV after en4 (enable, tt). The switch
+stays. Its smaller parts pay little: no dummy 0.11 dB, the 20 pF cut to 11 pF
+0.15 dB, a switch half as wide 0.05 dB, and neutralisation caps of 10.5 and
+6 um 0.09 dB with the least K falling from 12.4 to 7.1. Each of those needs
+the stage redrawn, so none was built.
+
+More driver current
+-------------------
+
+The driver's idle current is the strongest lever: 34 and 40 feed fingers in
+place of 28 gave 11.01 and 11.76 dB at ss_hot, about 0.36 dB a milliampere,
+with 37.5 and 40.1 mA in all at tt (bias, tt). A stage current 10% lower cost
+0.69 dB, the same rate. With 38 fingers and the trimmed primary below, S21
+reached 11.93 dB at ss_hot, but at ff_cold P1dB fell from 16.76 to 14.72 dBm
+and the back-off efficiency from 26.8 to 17.6% (compression, ff_cold): the
+driver's own class-AB rise, which masks the stages' soft compression there,
+fades when it idles higher. The feed stays at 28 fingers. A driver current
+that rises at ss and 85 C alone, without rising at ff, -40 C, is the lever
+left on this path.
+
+The primary tuning
+------------------
+
+The extracted stage adds drain capacitance, so the primaries were tuned low.
+Trimming the primary MIM from 19.3 to 16 um a side gave 10.48 dB at ss_hot
+(+0.41) and 12.68 at tt (+0.19), and left P1dB, both efficiencies and the
+step error where they were (compression at tt, ss_hot and ff_cold; function
+at tt, ss_hot and ff_hot). It was kept. Trimming the secondary too (29.5 to
+24 um) gave another 0.1 to 0.2 dB but raised the load per primary, so the
+step error at tt rose from 0.99 to 1.12 dB (function, tt); not kept.
+
+The driver's termination leg at 800 ohm gave 0.16 dB, at twice the time
+constant of the driver's gate level, which is already the slowest bias node;
+not kept.
+
+The driver's mid-point on the stiff ``vbd``
+-------------------------------------------
+
+With the bias redraw ``vbd`` is a 20-finger diode of about 100 ohm, so the
+driver's termination mid-point was put straight on it (``xrmid`` and
+``xcmid`` gone) and the loop's tail given its own copy of ``vbd`` through
+10 kohm and 1.8 pF, with the PMOS feed left at 2 kohm (scratch copy, commit
+10eb067). S21 at ss_hot stayed at 10.48 dB, but with all four on at P1dB
+drive the driver drains' mean settled at 0.38 V instead of 0.86 V at tt
+(enable, tt), and neither row it was aimed at moved: ``enable_recovery``
+47.78 ns and ``settle_rf_off`` 20.95 ns at tt (enable and ringdown, tt),
+and the step error at tt rose from 0.99 to 1.29 dB (function, tt). The
+driver's loop, with its gain of about 4.5, holds the drains' mean only while
+the gate level lags the drive; a faster gate level lets the NMOS's class-AB
+rise pull the mean down at once. The mid-point went back to its 1.9 kohm and
+4 pF. A driver loop with more gain comes before a faster gate level.
