@@ -170,8 +170,8 @@ Those rail figures include the damping that the driver's and stages' own
 conductance adds. The bypass bench puts the bypass alone on the bond wires,
 with no device across the rails, so it shows what the damping branches do by
 themselves: the driver's rail peaks at 26.9 (ss_cold) to 33.2 ohm (ff_cold)
-on its bypass alone, and at 94.4 ohm at tt with the damping resistors shorted
-(``fault_deq_short``), so its row ``bypass_peak_drv`` (at most 35 ohm) is
+on its bypass alone (bypass, sign-off run of 45af9ba), and at 94.4 ohm at
+tt with the damping resistors shorted (``fault_deq_short``, scratch run), so its row ``bypass_peak_drv`` (at most 35 ohm) is
 the one that the planted short is aimed at. A stage rail's single branch
 leaves it at 89 to 118 ohm alone, which is why no row is set there: on, the
 stage damps its own rail (``rail_peak``); off, it draws no current.

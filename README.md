@@ -20,7 +20,7 @@ rf_inp/rf_inn --> pa_driver --drv_p/n--> | ----------> pa_stage x4 --out1..4--> 
 
 ## Results
 
-Figures from `signoff run signoff/aegen.toml` at commit 1a24782 on
+Figures from `signoff run signoff/aegen.toml` at commit 45af9ba on
 2026-12-23 (`build/signoff/aegen/spec/values.csv` of that run), with the
 drawn stage and bias generator extracted (Magic, capacitance only, fingers
 merged by `layout/merge.py`) and the driver, bypass and combiner on their
@@ -31,16 +31,16 @@ run at no analog corner and stand in the tt column.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
-| function_tt (dB) | at most 1 | 0.996 |  |  |  |  | met |
-| function (dB) | at most 1 | 0.996 | 0.936 | 1.23 | 0.896 | 1.32 | open |
-| p1db (dBm) | at least 14 | 17.07 | 16.25 | 15.71 | 16.76 | 16.55 | met |
-| de_p1db (%) | at least 25 | 43.4 | 42.26 | 39.7 | 38.55 | 38.29 | met |
-| de_backoff (%) | at least 18 | 32.56 | 31.27 | 28.36 | 26.78 | 26.4 | met |
-| gain (dB) | at least 12 | 12.49 | 12.38 | 10.07 | 16.47 | 13.13 | open |
-| stability_k | at least 1 | 16.94 | 10.27 | 12.44 | 19.09 | 25.02 | met |
+| function_tt (dB) | at most 1 | 0.99 |  |  |  |  | met |
+| function (dB) | at most 1 | 0.99 | 0.906 | 1.22 | 0.919 | 1.35 | open |
+| p1db (dBm) | at least 14 | 17.16 | 16.34 | 15.83 | 16.85 | 16.65 | met |
+| de_p1db (%) | at least 25 | 46.38 | 46.05 | 43.02 | 39.61 | 39.49 | met |
+| de_backoff (%) | at least 18 | 33.95 | 35 | 31.33 | 25.69 | 25.28 | met |
+| gain (dB) | at least 12 | 12.68 | 12.77 | 10.48 | 16.46 | 13.14 | open |
+| stability_k | at least 1 | 16.14 | 9.56 | 11.51 | 18.52 | 24.15 | met |
 | stability_delta | at most 1 | 0.932 | 0.935 | 0.931 | 0.933 | 0.928 | met |
-| settle_enable (ns) | at most 10 | 6.49 | 8.94 | 9.07 | 5.28 | 7.35 | met |
-| settle_rf_off (ns) | at most 10 | 20.38 | 13.84 | 11.92 | 17.51 | 7.12 | open |
+| settle_enable (ns) | at most 10 | 6.48 | 8.95 | 9.05 | 5.28 | 7.35 | met |
+| settle_rf_off (ns) | at most 10 | 20.26 | 13.82 | 11.93 | 17.54 | 7.11 | open |
 | iq_low (%) | within 15 | 0.0554 | -8.19 | -9.39 | 11.65 | 13.07 | met |
 | iq_high (%) | within 15 | 0.0554 | -8.19 | -9.39 | 11.65 | 13.07 | met |
 | iq_low_mismatch (%) | within 15 | -9.37 to 6.36 |  |  |  |  | met |
@@ -48,8 +48,8 @@ run at no analog corner and stand in the tt column.
 | iq_total (mA) | at most 40 | 34.91 |  |  |  |  | met |
 | startup (us) | at most 20 | 8.29 | 10.14 | 8.97 | 7.8 | 10.01 | met |
 | bias_loop (deg) | at least 45 | 63.28 | 62.03 | 58.9 | 66.81 | 68.35 | met |
-| model_p1db (dB) | at most 1 | 0.162 | 0.243 | 0.246 | 7.5 | 4.22 | open |
-| im3_backoff (dBc) | at most -30 | -15.7 | -15.03 | -16.29 | -30.69 | -28.66 | stretch |
+| model_p1db (dB) | at most 1 | 0.171 | 0.244 | 0.278 | 7.5 | 4.19 | open |
+| im3_backoff (dBc) | at most -30 | -16.29 | -15.44 | -16.52 | -31.39 | -29.38 | stretch |
 | ctrl_bench | at most 0 | 0.00 |  |  |  |  | met |
 | ctrl_reset | at most 0 | 0.00 |  |  |  |  | met |
 | flow_slack_slow (ns) | at least 0 | 0.614 |  |  |  |  | met |
@@ -57,12 +57,13 @@ run at no analog corner and stand in the tt column.
 | flow_violations | at most 0 | 0.00 |  |  |  |  | met |
 | settle_rails (ns) | at most 10 | 24.9 | 25 | 25 | 24.9 | 25 | open |
 | iq_backoff (%) | within 15 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| startup_enables_low (us) | at most 20 | 0.0193 | 0.0559 | 0.00731 | 0.0311 | 0.0381 | met |
-| off_stage_rail (mA) | at most 0.1 | 0.00015 | -0.00215 | -0.000282 | 0.00133 | 0.0767 | met |
+| startup_enables_low (us) | at most 20 | 0.0193 | 0.0558 | 0.0073 | 0.031 | 0.0381 | met |
+| off_stage_rail (mA) | at most 0.1 | 0.000362 | -0.00223 | -0.000253 | 0.0017 | 0.0771 | met |
 | combiner_loss (dB) | at most 1.3 | 1.2 |  |  |  |  | met |
-| enable_recovery (ns) | at most 40 | 47.79 | 47.79 | 47.79 | 22.7 | 47.78 | open |
+| enable_recovery (ns) | at most 40 | 47.79 | 47.79 | 47.79 | 22.74 | 47.78 | open |
 | rail_peak (ohm) | at most 35 | 22.77 | 20.88 | 25.97 | 17.63 | 23.32 | met |
 | rail_peak_drv (ohm) | at most 35 | 10.21 | 10.8 | 10.79 | 9.04 | 9.42 | met |
+| bypass_peak_drv (ohm) | at most 35 | 29.21 | 26.87 | 26.97 | 33.18 | 32.77 | met |
 
 The `function` rows are taken at the stated full drive, +8 dBm at every
 corner, each pattern read after 60 ns once its output has stopped moving.
@@ -82,8 +83,10 @@ that holds its drains at mid-rail through its PMOS gates, a primary short
 for the off state, a dummy load and neutralisation), `pa_bias` (CTAT plus
 PTAT reference, a replica loop for the stage NMOS gates with its replica's
 drain at mid-rail, and a diode for the driver's NMOS gates), `pa_bypass` (the 20 pF of de-Q'd
-bypass, 14 pF on the driver's rail and 1.5 pF on each stage rail) and
-`pa_combiner` (lumped transformers, k = 0.75, Q = 12, m = 0.38).
+bypass, 14 pF on the driver's rail and 1.5 pF on each stage rail; the
+bypass bench puts it alone on its bond wires) and `pa_combiner` (lumped
+transformers, k = 0.75, Q = 12, m = 0.38, with the primary's MIM tuned
+against the extracted stage's drain capacitance).
 `cells/aegen_pa.spice` wires them into the 20-pin top level. The benches are plain ngspice decks in
 `bench/`, all placed in the same package (`bench/package.spice`: 1 nH and
 0.5 ohm on every pad, 100 ohm differential source, 50 ohm load, enables through
@@ -112,7 +115,10 @@ The drawn core has its own configuration, `signoff/core.toml`: DRC (KLayout
 and Magic) and LVS of both cells, and the core bench, in which stage 1 runs
 with the bias generator, both extracted, and the other three stages off. The
 stage gained its common-mode loop and lost its self-bias network, and the
-bias generator lost its `vbp` loop; both were redrawn in this round. The crossings of process
+bias generator lost its `vbp` loop; both were redrawn in the stage loop
+round. The gain round after it measured where the extraction's 3.7 dB of
+gain at ss_hot goes and which levers pay (`doc/design.rst`, gain book;
+`doc/failures.rst`, gain round). The crossings of process
 against passives are in `doc/crossings.rst`, and the drive chain's budget,
 its bias nodes' time constants, the drawn core and the model in
 `doc/design.rst`.
