@@ -699,3 +699,18 @@ driver's loop, with its gain of about 4.5, holds the drains' mean only while
 the gate level lags the drive; a faster gate level lets the NMOS's class-AB
 rise pull the mean down at once. The mid-point went back to its 1.9 kohm and
 4 pF. A driver loop with more gain comes before a faster gate level.
+
+Faster switch nodes for the enable recovery
+-------------------------------------------
+
+After all four enable, the stages' drains stay more than 20 mV from the run
+with all four on from the start (``enable_recovery``, 47.8 ns, the record).
+The coupling nodes ``sw_in`` and ``sw_out`` settle through about 1.8 kohm into
+20 pF, about 40 ns, so their resistors were widened fourfold
+(res_high_po_1p41, scratch copy of 10eb067). S21 at ss_hot fell by 0.19 dB
+and ``enable_recovery`` stayed at 47.79 ns (enable, tt), so the coupling
+nodes are not what holds it. Read cycle by cycle, stage 1's drains' mean in
+that run came to 864 mV at the end of the record against 893 mV in the
+reference, which had itself moved from 602 to 877 mV between 10 and 30 ns:
+both runs are still settling from the RF start at 0 ns, 6 ns before the
+enable step, and the stage current differs by 0.4 mA between them. Not kept.

@@ -156,8 +156,8 @@ of a `make test` run of that commit.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit aaad6ff, with an empty HOME, took
-1,288 s (145 core-minutes of user time) on 8 cores on 2026-12-23, with
+`.ci/run` on a clean clone of commit 591442e, with an empty HOME, took
+1,175 s (133 core-minutes of user time) on 8 cores on 2026-12-23, with
 nothing else running on the machine. It ended in SIGNOFF OPEN for
 `signoff/aegen.toml`, with every failure on the pending list, and SIGNOFF
 PASS for `signoff/core.toml`. The longest benches are the compression bench (four
