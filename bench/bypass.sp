@@ -4,23 +4,19 @@
 * so this is the bench that shows what the de-Q branches themselves do,
 * as on a rail whose stage is off or still starting.
 
-* bond wire, 1 nH at Q 30 for 2.4 GHz, as in the test package
-.subckt bypass_bondwire pad board
-lwire pad mid 1n
-rwire mid board 0.5
-.ends
+.include $ROOT/bench/bondwire.spice
 
 xbypass vdd_pa1 vss_pa1 vdd_pa2 vss_pa2 vdd_pa3 vss_pa3 vdd_pa4 vss_pa4 vdd_drv vss_drv pa_bypass
-xw_vdd_pa1 vdd_pa1 0 bypass_bondwire
-xw_vss_pa1 vss_pa1 0 bypass_bondwire
-xw_vdd_pa2 vdd_pa2 0 bypass_bondwire
-xw_vss_pa2 vss_pa2 0 bypass_bondwire
-xw_vdd_pa3 vdd_pa3 0 bypass_bondwire
-xw_vss_pa3 vss_pa3 0 bypass_bondwire
-xw_vdd_pa4 vdd_pa4 0 bypass_bondwire
-xw_vss_pa4 vss_pa4 0 bypass_bondwire
-xw_vdd_drv vdd_drv 0 bypass_bondwire
-xw_vss_drv vss_drv 0 bypass_bondwire
+xw_vdd_pa1 vdd_pa1 0 bondwire
+xw_vss_pa1 vss_pa1 0 bondwire
+xw_vdd_pa2 vdd_pa2 0 bondwire
+xw_vss_pa2 vss_pa2 0 bondwire
+xw_vdd_pa3 vdd_pa3 0 bondwire
+xw_vss_pa3 vss_pa3 0 bondwire
+xw_vdd_pa4 vdd_pa4 0 bondwire
+xw_vss_pa4 vss_pa4 0 bondwire
+xw_vdd_drv vdd_drv 0 bondwire
+xw_vss_drv vss_drv 0 bondwire
 
 * 1 A test currents between rail and ground pads, one rail at a time
 iprobe vss_pa1 vdd_pa1 dc 0 ac 1

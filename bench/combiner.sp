@@ -3,8 +3,9 @@
 * stands in as its 160 um primary short (about 3 ohm across) and its two NMOS
 * idling at vbn with no drain voltage (about 6 ohm each side), and every stage as its
 * 0.89 pF of drain capacitance: the schematic's 0.66 pF and the 0.23 pF that the
-* extracted stage adds, which the primary MIM was trimmed by. The output has the
-* package's bond wires and 50 ohm.
+* primary MIM was trimmed by to re-centre the extracted stage's primary. The
+* extracted drain capacitance itself was not measured on its own. The output
+* has the package's bond wires and 50 ohm.
 
 * 4 on
 cst1_k4 p1_k4 n1_k4 0.89p

@@ -1,10 +1,6 @@
 * Aegen test package: bond wires, RF source, 50 ohm load, enable drivers
 
-* bond wire, 1 nH at Q 30 for 2.4 GHz
-.subckt bondwire pad board
-lwire pad mid 1n
-rwire mid board 0.5
-.ends
+.include bondwire.spice
 
 * bench knobs: a deck sets its own values after including this file
 * ramp > 0 starts every supply from 0 V with that rise time

@@ -13,8 +13,9 @@ kt lp ls 0.75
 
 * primary tuning, 0.51 pF, with the stage's drain and neutralisation capacitance
 * Trimmed from 0.75 pF for the drain capacitance that the extracted stage adds
-* (junctions and finger wiring): S21 at ss, 85 C rose 0.41 dB, with the
-* compression and back-off steps unchanged (sparam, compression, function)
+* (junctions and finger wiring): S21 at ss, 85 C rose 0.41 dB, P1dB and the
+* step error moved by 0.12 dB or less and back-off DE at ff, -40 C fell from
+* 26.8 to 25.7% (sparam, compression and function, scratch copy of 4876478)
 xcp p n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * secondary tuning, 5.3 pF: the leakage (1 - k^2) Ls plus a quarter of the

@@ -673,9 +673,10 @@ The primary tuning
 
 The extracted stage adds drain capacitance, so the primaries were tuned low.
 Trimming the primary MIM from 19.3 to 16 um a side gave 10.48 dB at ss_hot
-(+0.41) and 12.68 at tt (+0.19), and left P1dB, both efficiencies and the
-step error where they were (compression at tt, ss_hot and ff_cold; function
-at tt, ss_hot and ff_hot). It was kept. Trimming the secondary too (29.5 to
+(+0.41) and 12.68 at tt (+0.19). P1dB moved by +0.09 to +0.12 dB, the step
+error by -0.01 dB at tt and ss_hot and +0.03 dB at ff_hot, and back-off
+efficiency at ff_cold fell from 26.8 to 25.7% (compression at tt, ss_hot and
+ff_cold; function at tt, ss_hot and ff_hot). It was kept. Trimming the secondary too (29.5 to
 24 um) gave another 0.1 to 0.2 dB but raised the load per primary, so the
 step error at tt rose from 0.99 to 1.12 dB (function, tt); not kept.
 
