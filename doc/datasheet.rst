@@ -8,10 +8,13 @@ transformer. The four secondaries are in series into the 50 ohm load, so the
 stage voltages add. Output power is backed off by switching whole stages
 off: an off stage shorts its primary with a 160 um NMOS across it, keeps its
 output NMOS gates at ``vbn`` and pulls its PMOS gates to its rail, so it
-draws no current and its secondary stays in the chain. The output falls by
-the square of
-the number of stages on, for steps of 2.5, 6 and 12 dB. A sequencer turns a
-back-off code into the four stage enables, one stage at a time.
+draws no current and its secondary stays in the chain. At full drive, where
+the stages left on keep their full swing, the output power goes as the
+square of the number of stages on, for steps of 2.5, 6 and 12 dB. Below
+compression the steps are smaller, because each stage on is then a
+transconductor into its primary, whose load rises as stages go off. A
+sequencer turns a back-off code into the four stage enables, one stage at a
+time.
 
 Every figure below names the run that made it. Unless a row says otherwise,
 the stage and the bias generator are simulated from their extracted layout
@@ -41,7 +44,8 @@ Operating conditions
 supply                     1.62 to 1.98 V, 1.8 V typical
 temperature                -40 to 85 C
 carrier                    2.4 GHz
-source                     100 ohm differential
+source                     100 ohm differential, floating (no ground at its
+                           centre)
 full drive                 +8 dBm available from the source, at every corner
 input impedance            391 ohm in parallel with 0.70 pF across the pins
                            (1.40 pF a side), tt at 2.4 GHz; S11 is -2.1 dB at
@@ -56,6 +60,11 @@ corners                    tt (1.8 V, 27 C); ss with res and cap high at 1.62 V,
                            -40 and 85 C; ff with res and cap low at 1.98 V,
                            -40 and 85 C
 ========================== ====================================================
+
+The back-off step error (the ``function`` rows) is taken with the source
+floating. With each side of the source returned to ground through 50 ohm
+instead, the step error at tt reaches its 1 dB limit. That case was run in a
+review of these documents; no bench of the project runs it yet.
 
 Sequencer
 ---------
@@ -74,6 +83,9 @@ pin                 direction description
 ``en1`` to ``en4``  output    stage enables, to the pins of the same name
 =================== ========= ======================================================
 
+The back-off column gives each code's step at full drive; below compression
+the steps are smaller (see the first section).
+
 ======= ========== =================================
 code    back-off   stages on
 ======= ========== =================================
@@ -89,14 +101,19 @@ samples of it agree. Reset turns every enable off at once.
 Performance
 -----------
 
-Each row's worst figure over the five corners (and the 20 fixed mismatch
-seeds at tt where the row has them), as the CI run named in the table's
-first line printed it. "Extracted core" means the stage and bias generator
-from their extracted layout with the other blocks on their schematics.
-Missed rows stand in the project's pending list with their reasons. The
-sequencer's rows have no analog corner, and signoff prints them under tt.
+The current figures are the results table in the README (section Results),
+from the sign-off run of commit 45af9ba on 2026-12-23, with the stage and
+bias generator from their extracted layout and the driver, bypass and
+combiner on their schematics. It gives every row at each of the five
+corners, the 20 fixed mismatch seeds at tt as their range, and says how each
+figure is read: P1dB against the gain of the compression staircase's first
+step, the drive at which ``settle_rf_off`` is timed, and the corners outside
+the five at which the gain row fails. Open rows stand in the project's
+pending list with their reasons.
 
-.. include:: datasheet_rows.rst
+.. The table of each row's worst figure that ``make datasheet COMMIT=...``
+   writes (datasheet_rows.rst) is included here only when it comes from the
+   run that the README's results table quotes.
 
 Curves
 ------
@@ -110,9 +127,10 @@ since.
 .. figure:: curve_power.png
 
    Output power and efficiency (all six supply pads) against input power, for
-   4, 3, 2 and 1 stages on, from the model bench's 150 ns drive ramps. The
-   ramp compresses earlier than a static drive: the compression bench's
-   staircase gives a P1dB of 8.8 dBm at tt with four stages on.
+   4, 3, 2 and 1 stages on, from the model bench's 150 ns drive ramps at
+   2cd139b. At that commit the ramp compressed earlier than a static drive,
+   and the compression bench's staircase gave a P1dB of 8.8 dBm at tt with
+   four stages on; the current figures are in the Performance section.
 
 .. figure:: curve_sparam.png
 

@@ -628,3 +628,10 @@ failures log.
      - Goes with the model's own round.
      - model
      - yes
+   * - D1. A review of the documents: they claimed more than their runs hold.
+     - moderate
+     - README, datasheet and pending list corrected; stale table removed.
+       P1dB's reference, RF-removal drive, gain corners, full-drive steps,
+       floating source stated.
+     - none: documents only
+     - no

@@ -4,9 +4,12 @@ Aegen is a 2.4 GHz linear power-amplifier driver IP for a SKY130 Bluetooth Low
 Energy and IEEE 802.15.4 transceiver. Four class-AB push-pull stages drive the
 primaries of four transformers whose secondaries are in series, so their
 voltages add at the 50 ohm output. Back-off is done by switching whole stages
-off, so the output power goes as the square of the number of stages on (2.5,
-6 and 12 dB steps). Only a last line of SIGNOFF PASS from `signoff run` is a
-sign-off; the rows marked open below stand in `signoff/pending`.
+off. At full drive, where the stages left on keep their full swing, the
+output power goes as the square of the number of stages on (2.5, 6 and 12 dB
+steps). Below compression the steps are smaller: each stage on is then a
+transconductor into its primary, whose load rises as stages go off. Only a
+last line of SIGNOFF PASS from `signoff run` is a sign-off; the rows marked
+open below stand in `signoff/pending`.
 
 ```
                 vdd_drv/vss_drv       vdd/vss          vdd_pa1..4, vss_pa1..4 (pa_bypass on all five rails)
@@ -66,11 +69,39 @@ run at no analog corner and stand in the tt column.
 | bypass_peak_drv (ohm) | at most 35 | 29.21 | 26.87 | 26.97 | 33.18 | 32.77 | met |
 
 The `function` rows are taken at the stated full drive, +8 dBm at every
-corner, each pattern read after 60 ns once its output has stopped moving.
+corner, from the package's floating 100 ohm source (no ground at its
+centre), each pattern read after 60 ns once its output has stopped moving.
+
 P1dB is read on a staircase of 17 ns steps, 1 dB apart near compression,
-with the crossing interpolated. The typical stage current in the iq rows is
-the tt result of the bias bench with the extracted core, 4.94 mA a stage,
-set in `bench/bias.py`.
+with the crossing interpolated, as the output where the gain first falls
+1 dB under a reference gain. The reference is the gain of the staircase's
+first step, -20 dBm available, read over its last 8 cycles, which end 17 ns
+after the run starts from rest, while the drive chain's bias is still
+settling. That
+step's gain sits under the small-signal gain S21 (the gain row), so P1dB and
+DE at P1dB are read deeper into compression than the 1 dB point against
+S21, and DE at P1dB reads higher than it would against S21. The
+compression bench prints the reference as `gain_ref_db`, but no kept run of
+the project records it beside S21 at each corner, so the gap is not given
+here in figures.
+
+The `settle_rf_off` figures are for RF at +3.9 dBm available (1.4 V of EMF
+amplitude, about the P1dB drive) removed 15 ns after it starts, with a
+100 ps edge, in each pattern of stages on (`bench/ringdown.sp`). The row is
+open at every corner, ff_hot included, where 7.11 ns is for that drive
+alone: with the stated full drive (+8 dBm available) removed, the output
+stays over 1 mV for longer than 10 ns at every corner. That case was run in
+a review of these documents, outside the project's benches; no bench of the
+project runs it yet, so no figure of it is given here.
+
+The gain row is met at four of the five corners above, but it also fails at
+1.62 V and 85 C, with typical devices and with fast devices (res and cap
+low), neither of them a sign-off corner. The fast one is in the crossings
+record (`crossing_gain`); the typical one was found in the same review, and
+no bench of the project runs it yet (`signoff/pending`, `gain`).
+
+The typical stage current in the iq rows is the tt result of the bias bench
+with the extracted core, 4.94 mA a stage, set in `bench/bias.py`.
 
 ## Blocks
 
@@ -89,7 +120,7 @@ transformers, k = 0.75, Q = 12, m = 0.38, with the primary's MIM tuned
 against the extracted stage's drain capacitance).
 `cells/aegen_pa.spice` wires them into the 20-pin top level. The benches are plain ngspice decks in
 `bench/`, all placed in the same package (`bench/package.spice`: 1 nH and
-0.5 ohm on every pad, 100 ohm differential source, 50 ohm load, enables through
+0.5 ohm on every pad, a floating 100 ohm differential source, 50 ohm load, enables through
 1 kohm with 100 ps edges). The measurements that turn their waveforms into
 figures are in `measure/`, with tests in `tests/`.
 
@@ -150,7 +181,10 @@ Three targets run outside CI: `make curves` redraws the datasheet's curves
 from `signoff sim` runs at tt (it needs matplotlib), `make two_tone` runs the
 two-tone IM3 on transistors at 6 dB back-off, and `make datasheet
 COMMIT=...` writes the datasheet's table of rows from the `build/` folder
-of a `make test` run of that commit.
+of a `make test` run of that commit; the datasheet includes that table
+only when it comes from the run that the results table above quotes, and
+no build folder of that run is kept, so the datasheet has no such table
+now.
 
 `.ci/run` installs what is missing and calls `make test`.
 
