@@ -16,7 +16,8 @@ CONFIGS = {"aegen": ["signoff/aegen.limits.toml", "signoff/aegen.toml"],
 
 # where a bench's figures come from
 SOURCE = {"model": "model", "ctrl": "RTL (Icarus)", "flow": "routed layout (ORFS)",
-          "combiner": "schematic (lumped combiner)", "core": "extracted core"}
+          "combiner": "schematic (lumped combiner)", "bypass": "schematic (bypass alone)",
+          "core": "extracted core"}
 DEFAULT_SOURCE = "extracted core"
 
 

@@ -101,19 +101,25 @@ samples of it agree. Reset turns every enable off at once.
 Performance
 -----------
 
-The current figures are the results table in the README (section Results),
-from the sign-off run of commit 45af9ba on 2026-12-23, with the stage and
-bias generator from their extracted layout and the driver, bypass and
-combiner on their schematics. It gives every row at each of the five
-corners, the 20 fixed mismatch seeds at tt as their range, and says how each
-figure is read: P1dB against the gain of the compression staircase's first
-step, the drive at which ``settle_rf_off`` is timed, and the corners outside
-the five at which the gain row fails. Open rows stand in the project's
-pending list with their reasons.
+Each row's worst figure over the five corners (and the 20 fixed mismatch
+seeds at tt where the row has them), as the CI run named in the table's
+first line printed it; the README's results table, from the sign-off run
+of 45af9ba, gives the same figures for its rows. "Extracted core" means the
+stage and bias generator from their extracted layout with the other blocks
+on their schematics. Missed rows stand in the project's pending list with
+their reasons. The sequencer's rows have no analog corner, and signoff
+prints them under tt.
 
-.. The table of each row's worst figure that ``make datasheet COMMIT=...``
-   writes (datasheet_rows.rst) is included here only when it comes from the
-   run that the README's results table quotes.
+P1dB is the output where the gain first falls 1 dB under the gain of the
+compression staircase's first step (-20 dBm available, read over its last
+8 cycles, which end 17 ns after the run starts from rest). That step's gain
+sits 0.03 to 0.11 dB under S21 over the corners in the same run, so P1dB and
+DE at P1dB are read deeper into compression than the 1 dB point against S21.
+The README's results table gives every row at each corner, the drive at
+which ``settle_rf_off`` is timed, and the corners outside these five at
+which the gain row also fails.
+
+.. include:: datasheet_rows.rst
 
 Curves
 ------

@@ -630,7 +630,7 @@ failures log.
      - yes
    * - D1. A review of the documents: they claimed more than their runs hold.
      - moderate
-     - README, datasheet and pending list corrected; stale table removed.
+     - README, datasheet and pending list corrected; stale table regenerated.
        P1dB's reference, RF-removal drive, gain corners, full-drive steps,
        floating source stated.
      - none: documents only

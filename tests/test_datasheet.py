@@ -31,6 +31,9 @@ def test_rows_take_names_in_order_and_drop_the_netlist_word(tmp_path):
     first = next(line for line in text.splitlines() if line.startswith("function_tt"))
     assert " 0 dB " in first and "met" in first and "schematic" not in first
     assert "model" in next(line for line in text.splitlines() if line.startswith("model_p1db"))
+    # the bypass bench has no core in it, only the bypass on its bond wires
+    bypass = next(line for line in text.splitlines() if line.startswith("bypass_peak_drv"))
+    assert "schematic (bypass alone)" in bypass and "extracted" not in bypass
 
 
 def test_row_count_mismatch_fails(tmp_path):

@@ -30,7 +30,11 @@ merged by `layout/merge.py`) and the driver, bypass and combiner on their
 schematics. signoff's own table labels every row "on the schematic",
 because those three blocks are not drawn. The mismatch rows are the bias
 bench with 20 fixed seeds at tt, shown as their range. The sequencer's rows
-run at no analog corner and stand in the tt column.
+run at no analog corner and stand in the tt column. The CI run of commit
+1094cda on 2026-12-24, whose circuits are those of 45af9ba and whose benches
+differ only in where the bond-wire model is written, gave the same figure in
+every row; the datasheet's table and the reference gains below are from its
+build folder.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | state |
 |---|---|---|---|---|---|---|---|
@@ -77,13 +81,12 @@ with the crossing interpolated, as the output where the gain first falls
 1 dB under a reference gain. The reference is the gain of the staircase's
 first step, -20 dBm available, read over its last 8 cycles, which end 17 ns
 after the run starts from rest, while the drive chain's bias is still
-settling. That
-step's gain sits under the small-signal gain S21 (the gain row), so P1dB and
-DE at P1dB are read deeper into compression than the 1 dB point against
-S21, and DE at P1dB reads higher than it would against S21. The
-compression bench prints the reference as `gain_ref_db`, but no kept run of
-the project records it beside S21 at each corner, so the gap is not given
-here in figures.
+settling. That step's gain (`gain_ref_db` of the compression bench) sits
+under the small-signal gain S21 (`s21_db` of the sparam bench, the gain
+row): by 0.03 dB at tt, 0.09 at ss_cold, 0.05 at ss_hot, 0.11 at ff_cold
+and 0.03 at ff_hot in the CI run of 1094cda. So P1dB and DE at P1dB are read
+deeper into compression than the 1 dB point against S21, and DE at P1dB
+reads higher than it would against S21.
 
 The `settle_rf_off` figures are for RF at +3.9 dBm available (1.4 V of EMF
 amplitude, about the P1dB drive) removed 15 ns after it starts, with a
@@ -181,10 +184,7 @@ Three targets run outside CI: `make curves` redraws the datasheet's curves
 from `signoff sim` runs at tt (it needs matplotlib), `make two_tone` runs the
 two-tone IM3 on transistors at 6 dB back-off, and `make datasheet
 COMMIT=...` writes the datasheet's table of rows from the `build/` folder
-of a `make test` run of that commit; the datasheet includes that table
-only when it comes from the run that the results table above quotes, and
-no build folder of that run is kept, so the datasheet has no such table
-now.
+of a `make test` run of that commit.
 
 `.ci/run` installs what is missing and calls `make test`.
 
