@@ -14,11 +14,14 @@ from pathlib import Path
 CONFIGS = {"aegen": ["signoff/aegen.limits.toml", "signoff/aegen.toml"],
            "core": ["signoff/core.toml"]}
 
-# where a bench's figures come from
-SOURCE = {"model": "model", "ctrl": "RTL (Icarus)", "flow": "routed layout (ORFS)",
-          "combiner": "schematic (lumped combiner)", "bypass": "schematic (bypass alone)",
-          "core": "extracted core"}
-DEFAULT_SOURCE = "extracted core"
+# where each bench's figures come from; a bench not named here stops the
+# table, so that a new bench is never labelled by default
+EXTRACTED = "extracted core"
+SOURCE = {"function": EXTRACTED, "compression": EXTRACTED, "sparam": EXTRACTED,
+          "ringdown": EXTRACTED, "bias": EXTRACTED, "startup": EXTRACTED,
+          "bias_loop": EXTRACTED, "enable": EXTRACTED, "rail": EXTRACTED, "core": EXTRACTED,
+          "model": "model", "ctrl": "RTL (Icarus)", "flow": "routed layout (ORFS)",
+          "combiner": "schematic (lumped combiner)", "bypass": "schematic (bypass alone)"}
 
 
 class TableError(Exception):
@@ -31,6 +34,12 @@ def spec_rows(files):
         with open(name, "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
     return rows
+
+
+def source(bench):
+    if bench not in SOURCE:
+        raise TableError(f"bench {bench} has no source in design/datasheet.py")
+    return SOURCE[bench]
 
 
 def table_rows(path):
@@ -58,7 +67,7 @@ def lines(build, commit):
             bench = spec["figure"].split(".")[0]
             figure = f"{worst} {unit}".strip() if worst else "not measured"
             rows.append((spec["name"], limit, figure, where or "-",
-                         SOURCE.get(bench, DEFAULT_SOURCE), status.replace(" on the schematic", "")))
+                         source(bench), status.replace(" on the schematic", "")))
 
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = " ".join("=" * width for width in widths)

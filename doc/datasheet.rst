@@ -48,10 +48,11 @@ source                     100 ohm differential, floating (no ground at its
                            centre)
 full drive                 +8 dBm available from the source, at every corner
 input impedance            391 ohm in parallel with 0.70 pF across the pins
-                           (1.40 pF a side), tt at 2.4 GHz; S11 is -2.1 dB at
-                           tt and -1.9 to -2.4 dB over the corners, because
-                           the input is fed on chip and its legs are set for
-                           gain
+                           (1.40 pF a side), tt at 2.4 GHz (gain_book, tt,
+                           at c5b7df3); S11 is -2.1 dB at tt (sparam, tt,
+                           ``make`` at fe879f0) and was -1.9 to -2.4 dB over
+                           the corners at c5b7df3, because the input is fed
+                           on chip and its legs are set for gain
 load                       50 ohm, through a 1 nH, Q 30 bond wire
 package                    1 nH, Q 30 bond wire on every supply and ground pad,
                            20 pF of on-chip bypass: 14 pF on the driver's

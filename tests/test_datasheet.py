@@ -50,3 +50,11 @@ def test_garbled_or_missing_table_fails(tmp_path):
         datasheet.lines(folder, "abc1234")
     with pytest.raises(datasheet.TableError):
         datasheet.lines(tmp_path / "nowhere", "abc1234")
+
+
+def test_every_configured_bench_has_a_source_and_an_unknown_one_fails():
+    for files in datasheet.CONFIGS.values():
+        for spec in datasheet.spec_rows(files):
+            assert datasheet.source(spec["figure"].split(".")[0])
+    with pytest.raises(datasheet.TableError):
+        datasheet.source("nobench")

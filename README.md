@@ -190,9 +190,9 @@ of a `make test` run of that commit.
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 591442e, with an empty HOME, took
-1,175 s (133 core-minutes of user time) on 8 cores on 2026-12-23, with
-nothing else running on the machine. It ended in SIGNOFF OPEN for
+`.ci/run` on a clean clone of commit fe879f0, with an empty HOME, took
+1,282 s (140 core-minutes of user time) on 8 cores on 2026-12-24, with
+nothing else running on the machine but file reads. It ended in SIGNOFF OPEN for
 `signoff/aegen.toml`, with every failure on the pending list, and SIGNOFF
 PASS for `signoff/core.toml`. The longest benches are the compression bench (four
 on and two on, 7 to 10 minutes a corner alone) and the model bench, which
